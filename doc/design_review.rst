@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan of the macro was reviewed before design by reviewers who had only the specification and the
+plan, and again later from the plan and the specification alone. Each finding below is a failing case
+that they worked through by hand. The table gives its severity, what was done about it and the bench,
+row or run that covers it. Cases found later in simulation are in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Inputs registered on the rising edge with the wordline gated by CLK reopen the previous row for
+       0.3 to 0.55 ns, so a checkerboard read of row k then k+1 reads a 0 as 1.
+     - serious
+     - A, D, WE and CE pass through latches that are transparent only in the low phase, so the
+       selects settle before the edge.
+     - macro bench, row ``unselected_wordlines`` (peak of every unselected wordline after each edge)
+   * - R2
+     - Write bitlines fall with CLK through one driver while the wordline falls through decoder and
+       level shifter, so a fresh 1 is pulled to 0.
+     - serious
+     - WEN, the write-driver enable, falls a fixed delay after the write wordline, so the data stays on
+       the bitlines until the wordline has closed.
+     - macro bench at every corner (rows ``function_typical`` and ``function``)
+   * - R3
+     - A registered CE as sleep control releases the clamp with CLK high, and VREF wakes in about
+       150 ns, longer than the low phase.
+     - serious
+     - An asynchronous SLEEP pin controls the string, clamp and bitline forcing. CE enables one access.
+       t_wake counts from SLEEP falling with the clock running.
+     - macro bench: sleep, wake after exactly t_wake, read every row
+   * - R4
+     - A 1 written through N7 reaches only VDD - Vt, so at sf and ss, 0 C, 1.62 V the read stack has
+       little overdrive.
+     - serious
+     - The read path is sized for a 1 written in the cycle before. The column benches read what they
+       wrote, never a preset level.
+     - column benches and trim at sf and ss; ``post_trim_ends``
+   * - R5
+     - Diffusion leakage on Q outweighs the restoring leakage of N2 at 105 C, so a stored 1 sags.
+     - serious
+     - Q carries one shared n+ diffusion, N2 has two fingers on one source, and MP1 sits in an n-well
+       at VSS. The stored 1 still sags to 0.3 to 0.7 VDDA at 105 C (see the design notes).
+     - rows ``stored_one`` and ``stored_zero`` at every process, 25 and 105 C, 1.62 and 1.78 V;
+       ``hold_margin``
+   * - R6
+     - The default gmin of ngspice puts 1.6 pA across every junction and sets the stored levels.
+     - serious
+     - Static benches set gmin to 1e-18 and repeat their figure at 1e-19.
+     - ``stored_levels.gmin_shift_mv``, ``standby.gmin_shift_pct``
+   * - R7
+     - The first estimate of CI time was about 400 CPU-minutes.
+     - serious
+     - Column benches with bench-driven wordlines, one trim per corner with its read-backs inside the
+       same command, faults aimed at short rows, and a cap of 200 CPU-minutes.
+     - CI prints the time of the whole sign-off run
+   * - R8
+     - Read access taken at the bench's own strobe measures the bench, not the read path.
+     - moderate
+     - The read_access bench reports the access at the t_SAE that the macro uses, and prints the
+       earliest working strobe as information.
+     - ``read_access``; the half-width N9 fault comes with the model
+   * - R9
+     - A DC sweep of the write wordline cannot fail, because a bitline at VDD wins at any level given
+       time.
+     - moderate
+     - One wordline pulse of the shortest width, its level bisected, and the cell left to settle.
+     - ``write_margin`` at every corner, 0 and 105 C
+   * - R10
+     - A write bitline at VDD may lift a stored 0 of another row through the off access device.
+     - moderate
+     - Bitlines rest at VSS outside writes. The case is simulated in DC at every corner.
+     - row ``write_disturb``
+   * - R11
+     - The four ends of the post-trim read-back run in decks that signoff cannot see, so a wrong
+       temperature could pass unnoticed.
+     - moderate
+     - The trim command reads the temperature and supply that ngspice reports for each read-back and
+       fails on a mismatch.
+     - ``trim`` at every corner
+   * - R12
+     - The standby split was wrong by a factor of about 1.5.
+     - moderate
+     - Target 10 nA. The standby bench prints the array current beside 256 times the current of a
+       single cell.
+     - ``standby.single_times_256``
+   * - R13
+     - The first trim definition was not the one the specification gives.
+     - minor
+     - code = (first + last) / 2, window_codes around it, and holes held at 0 by a goal.
+     - ``tests/test_trim_window.tcl``; goal on ``trim.holes``
+   * - R14
+     - pre_b and clamp did not reach the sense cells in the block diagram.
+     - minor
+     - Redrawn.
+     - macro bench reads after wake
+   * - R15
+     - VGS = -0.2 V and VDG = 1.98 V on the write devices lie outside the range that the PDK
+       characterises.
+     - minor
+     - Stated beside the standby figures.
+     - datasheet (not written yet)
+   * - R16
+     - A read bench that presets Q to VDD is optimistic.
+     - minor
+     - Every read bench reads a 1 written in the same run.
+     - column benches, ``read_access``
+   * - S1
+     - Inputs from rising-edge flip-flops change just after CLK rises. Latches that open at CLK fall
+       pass the next word while the wordline is still closing.
+     - serious
+     - The input latches stay closed until WEN has fallen, so they open only after the wordline and
+       the bitlines are released.
+     - macro bench, whose inputs change 1 ns after each rising edge
+   * - S2
+     - SLEEP raised during a write pulls the bitlines to VSS while the wordline is still open.
+     - serious
+     - SLEEP closes the wordlines first, and the bitlines follow through the same delayed release.
+     - macro bench: the last write before sleep is cut by SLEEP 20 ns after its edge and read after wake
+   * - S3
+     - Read access taken with the earliest strobe is never met together with the trim window, which
+       uses the later t_SAE.
+     - moderate
+     - read_access uses t_SAE from the shared timing include.
+     - ``read_access``
+   * - S4
+     - A write-margin bench that waits 1 us after the pulse sees charge, not a flip.
+     - moderate
+     - After the pulse the transient runs on to 1e4 s, and a write counts only if the cell settles to
+       the levels that a cell holding that state keeps.
+     - ``write_margin``
+   * - S5
+     - No settling time is given after a change of CODE, so a read 100 ns after a full-range step
+       sees VREF about 9 codes away.
+     - moderate
+     - A full-range code step settles in 1.7 us at sf (the slowest corner). The datasheet and the
+       controller must wait for it.
+     - trim controller and model (not built yet)

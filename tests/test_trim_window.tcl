@@ -1,0 +1,52 @@
+#!/usr/bin/env tclsh
+# Each case file starts with "# expect" and either the wanted fields or "error".
+# An empty field is written as none.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts trim_window.tcl]
+
+set passed 0
+set failed 0
+
+foreach path [lsort [glob -directory [file join $here cases] trim_window_*.txt]] {
+    set name [string range [file rootname [file tail $path]] 12 end]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    if {![regexp {^# expect ([^\n]+)} $text -> expect]} {
+        puts "FAIL $name: no expect line"
+        incr failed
+        continue
+    }
+
+    set problem ""
+    if {[catch {trim_window $text} result]} {
+        if {$expect ne "error"} {
+            set problem "raised: $result"
+        }
+    } elseif {$expect eq "error"} {
+        set problem "accepted, gave $result"
+    } else {
+        foreach {field wanted} $expect {
+            set got [dict get $result $field]
+            if {$got eq ""} {
+                set got none
+            }
+            if {$got ne $wanted} {
+                append problem "$field $got, expected $wanted; "
+            }
+        }
+    }
+
+    if {$problem eq ""} {
+        puts "PASS $name"
+        incr passed
+    } else {
+        puts "FAIL $name: [string trimright $problem {; }]"
+        incr failed
+    }
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0 || $passed == 0}]
