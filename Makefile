@@ -3,22 +3,33 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 SYMBOLS := $(wildcard xschem/*.sym)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+JOBS ?= 4
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GENERATED_SPICE := spice/puca.spice spice/puca_array.spice spice/puca_wires.spice
+GENERATED_BENCHES := benches/macro.spice benches/active_current.spice benches/retention.spice benches/standby.spice
 
-.PHONY: all netlist check tools
+.PHONY: all tools generate netlist macro test check clean
 
-all: netlist
+all: netlist macro
 
 tools:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
-	@test -d "$(PDK_ROOT)/sky130A" || { echo "error: no sky130A under PDK_ROOT ($(PDK_ROOT))"; exit 1; }
-	@for t in xschem ngspice tclsh signoff; do \
-	  command -v $$t >/dev/null || { echo "error: $$t is not on PATH"; exit 1; }; done
+	@test -f "$(XSCHEMRC)" || { echo "error: no sky130A xschemrc under PDK_ROOT ($(PDK_ROOT))"; exit 1; }
+	@for tool in xschem ngspice tclsh signoff; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; done
 
-netlist: tools $(NETLISTS)
+# four runs at once: a whole-macro deck takes about 4 GB while ngspice expands it
 
-# xschem exits 0 on some failures, so an empty netlist is caught here too
+# the generated schematics, levels and benches come again from their scripts
+generate: tools
+	tclsh xschem/puca_ctrl.tcl
+	tclsh xschem/puca_decoder.tcl
+	tclsh scripts/gen_ref.tcl
+	tclsh scripts/gen_netlists.tcl spice
+	tclsh scripts/gen_benches.tcl
+
+netlist: tools generate $(NETLISTS)
+
 # a parent netlist carries its children, so every netlist follows every schematic
 build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) $(SYMBOLS)
 	@mkdir -p build/xschem $(HOME)/.xschem
@@ -27,5 +38,15 @@ build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) $(SYMBOLS)
 	  -o build/xschem -N $*.spice $<
 	@grep -q "subckt $*" $@ || { echo "error: no netlist of $* in $@"; rm -f $@; exit 1; }
 
+macro: netlist
+	signoff sim signoff/puca.toml macro --corner tt
+
+test: tools
+	tclsh tests/test_trim_window.tcl
+
 check: netlist
-	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
+	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -172,6 +172,10 @@ proc bench {file title sequence settings} {
     if {[dict get $option checks]} {
         puts $f "\n* every expected bit not read back as written is an error; the margin is the"
         puts $f "* least distance of a sampled Q from VDD/2 on the side it should be"
+        foreach cycle $sequence {
+            lassign $cycle kind row word
+            if {$kind eq "write"} { puts $f "echo \"wrote row $row, word [expr {$word}]\"" }
+        }
         puts $f "let errors = 0"
         puts $f "let worst = 1"
         set index 0
@@ -183,10 +187,14 @@ proc bench {file title sequence settings} {
                 set bits {}
                 for {set bit 0} {$bit < $columns} {incr bit} { lappend bits [expr {($word >> $bit) & 1}] }
                 puts $f "compose expect values $bits"
+                puts $f "let word = 0"
                 puts $f "foreach bit [join [lsearch -all [lrepeat $columns x] x] { }]"
                 puts $f "  let sample = -1"
                 puts $f "  meas tran sample find v(q\$bit) at=$sample"
                 puts $f "  let distance = abs(sample / supply - expect\[\$bit\])"
+                puts $f "  if sample > 0.5 * supply"
+                puts $f "    let word = word + 2 ^ \$bit"
+                puts $f "  end"
                 puts $f "  if distance > 0.5"
                 puts $f "    let errors = errors + 1"
                 puts $f "  end"
@@ -194,6 +202,7 @@ proc bench {file title sequence settings} {
                 puts $f "    let worst = 0.5 - distance"
                 puts $f "  end"
                 puts $f "end"
+                puts $f "echo \"read row $row, expected [expr {$word}], read \$&word\""
                 incr reads
             }
             incr index
