@@ -3,10 +3,9 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 SYMBOLS := $(wildcard xschem/*.sym)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+# four runs at once: a whole-macro deck takes about 4 GB while ngspice expands it
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GENERATED_SPICE := spice/puca.spice spice/puca_array.spice spice/puca_wires.spice
-GENERATED_BENCHES := benches/macro.spice benches/active_current.spice benches/retention.spice benches/standby.spice
 
 .PHONY: all tools generate netlist macro test check clean
 
@@ -17,8 +16,6 @@ tools:
 	@test -f "$(XSCHEMRC)" || { echo "error: no sky130A xschemrc under PDK_ROOT ($(PDK_ROOT))"; exit 1; }
 	@for tool in xschem ngspice tclsh signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; done
-
-# four runs at once: a whole-macro deck takes about 4 GB while ngspice expands it
 
 # the generated schematics, levels and benches come again from their scripts
 generate: tools
@@ -39,7 +36,8 @@ build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) $(SYMBOLS)
 	@grep -q "subckt $*" $@ || { echo "error: no netlist of $* in $@"; rm -f $@; exit 1; }
 
 macro: netlist
-	signoff sim signoff/puca.toml macro --corner tt
+	signoff sim signoff/puca.toml macro --corner tt --out build/signoff/macro
+	@grep -h "^wrote row\|^read row" build/signoff/macro/spec/macro/tt/run.log
 
 test: tools
 	tclsh tests/test_trim_window.tcl

@@ -262,11 +262,11 @@ for {set row 0} {$row < $rows} {incr row} {
     lappend sequence [list read $row $word]
 }
 set start 400e-9
-set sleep_rise [expr {$start + $interrupted * $period + 20e-9}]
+set sleep_rise "[seconds [expr {$start + $interrupted * $period}]] + tsleep_write"
 set first_access [expr {$start + $awake * $period}]
 bench benches/macro.spice "puca macro: checkerboard, inverse, write cut by sleep, wake and read" $sequence [dict create \
     period $period \
-    sleep [list [seconds $sleep_rise] 0 [seconds [expr {$sleep_rise + 100e-12}]] {{vdd}} \
+    sleep [list "{$sleep_rise}" 0 "{$sleep_rise + tedge}" {{vdd}} \
         "{[seconds $first_access] - twake}" {{vdd}} "{[seconds $first_access] - twake + tedge}" 0]]
 
 # supply current at 10 MHz: reads and writes alternate, the reference string on, averaged over whole cycles

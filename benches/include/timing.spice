@@ -6,3 +6,7 @@
 .param code_nom = 15
 .param twpulse = 15n
 .param twdata = 5n
+* least time from the rising edge of a write to SLEEP rising
+.param tsleep_write = 20n
+* least time from a change of CODE to the next access: a full-range step settles in 1.7 us at sf
+.param tcode = 2u
