@@ -3,8 +3,8 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 SYMBOLS := $(wildcard xschem/*.sym)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
-# four runs at once: a whole-macro deck takes about 4 GB while ngspice expands it
-JOBS ?= 4
+# five runs at once: a whole-macro deck holds about 3.7 GB once ngspice has expanded it
+JOBS ?= 5
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tools generate netlist macro test check clean

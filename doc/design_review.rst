@@ -60,7 +60,7 @@ row or run that covers it. Cases found later in simulation are in the design not
      - serious
      - Column benches with bench-driven wordlines, one trim per corner with its read-backs inside the
        same command, faults aimed at short rows, and a cap of 200 CPU-minutes.
-     - CI prints the time of the whole sign-off run
+     - CI prints the wall and CPU time of each bench, recorded for every ngspice run
    * - R8
      - Read access taken at the bench's own strobe measures the bench, not the read path.
      - moderate
@@ -89,7 +89,8 @@ row or run that covers it. Cases found later in simulation are in the design not
      - The standby split was wrong by a factor of about 1.5.
      - moderate
      - Target 10 nA. The standby bench prints the array current beside 256 times the current of a
-       single cell.
+       single cell. The array is at 24.2 nA at ff, above the 20 nA limit (see the design notes), and
+       the row is pending.
      - ``standby.single_times_256``
    * - R13
      - The first trim definition was not the one the specification gives.
@@ -118,12 +119,14 @@ row or run that covers it. Cases found later in simulation are in the design not
      - serious
      - The input latches stay closed until WEN has fallen, so they open only after the wordline and
        the bitlines are released.
-     - macro bench, whose inputs change 1 ns after each rising edge
+     - macro bench, whose inputs change 1 ns after each rising edge; row ``late_inputs_and_sleep``
+       (periphery bench: 0000 written under FFFF waiting at the inputs, every corner)
    * - S2
      - SLEEP raised during a write pulls the bitlines to VSS while the wordline is still open.
      - serious
      - SLEEP closes the wordlines first, and the bitlines follow through the same delayed release.
-     - macro bench: the last write before sleep is cut by SLEEP 20 ns after its edge and read after wake
+     - macro bench: the last write before sleep is cut by SLEEP 20 ns after its edge and read after wake;
+       row ``late_inputs_and_sleep`` (periphery bench: SLEEP 30 ns after the edge, every corner)
    * - S3
      - Read access taken with the earliest strobe is never met together with the trim window, which
        uses the later t_SAE.
@@ -140,6 +143,7 @@ row or run that covers it. Cases found later in simulation are in the design not
      - No settling time is given after a change of CODE, so a read 100 ns after a full-range step
        sees VREF about 9 codes away.
      - moderate
-     - A full-range code step settles in 1.7 us at sf (the slowest corner). The datasheet and the
-       controller must wait for it.
-     - trim controller and model (not built yet)
+     - t_code = 2 us in the shared timing include: a full-range code step (31 to 0) settles to half a
+       step in 1.71 us at sf. The controller must wait t_code after each change, and the model must
+       settle VREF.
+     - row ``code_settle`` (column_read bench, every corner); trim controller and model (not built yet)

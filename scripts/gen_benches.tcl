@@ -24,13 +24,14 @@ proc pwl_line {name node points} {
 
 proc seconds {value} { return [format %.5e $value] }
 
-# a cycle is {kind row word}, kind being idle, write or read
+# a cycle is {kind row word}, kind being idle, write, read or stop (idle with the clock held low)
 proc input_level {cycle field bit} {
     lassign $cycle kind row word
+    set access [expr {$kind eq "write" || $kind eq "read"}]
     switch $field {
-        ce { return [expr {$kind eq "idle" ? 0 : 1}] }
+        ce { return $access }
         we { return [expr {$kind eq "write" ? 1 : 0}] }
-        a { return [expr {$kind eq "idle" ? 0 : ($row >> $bit) & 1}] }
+        a { return [expr {$access ? ($row >> $bit) & 1 : 0}] }
         d { return [expr {$kind eq "write" ? ($word >> $bit) & 1 : 0}] }
     }
 }
@@ -58,7 +59,7 @@ proc edge_time {start period index} { return [expr {$start + $index * $period}] 
 proc bench {file title sequence settings} {
     global rows columns
     set option [dict merge {
-        period 50e-9 sleep {} supply {} tail 0 checks 1 wordlines 1 options "" measures {} step 0.5n
+        period 50e-9 sleep {} supply {} tail 0 checks 1 wordlines 1 options "klu method=gear" measures {} step 0.5n tmax {}
         extra {} analysis {} saves {}
     } $settings]
     set period [dict get $option period]
@@ -83,7 +84,17 @@ proc bench {file title sequence settings} {
     puts $f "vneg vneg_source 0 {vneg}\nrneg vneg_source vneg 100"
 
     puts $f "\n* clock, strobe and sleep"
-    puts $f "vclk clk_in 0 pulse(0 {vdd} [seconds [expr {$start - 4 * $period}]] {tedge} {tedge} {tperiod/2 - tedge} {tperiod})"
+    # four free cycles before the sequence, then one pulse in every cycle that is not stopped;
+    # a sequence that starts stopped has no free cycles
+    set clock {0 0}
+    for {set index -4} {$index < [llength $sequence]} {incr index} {
+        set kind [lindex $sequence [expr {max($index, 0)}] 0]
+        if {$kind eq "stop"} continue
+        set rise [seconds [edge_time $start $period $index]]
+        lappend clock $rise 0 "{$rise + tedge}" "{vdd}" "{$rise + tperiod/2}" "{vdd}" \
+            "{$rise + tperiod/2 + tedge}" 0
+    }
+    puts $f [pwl_line vclk clk_in $clock]
     set strobe {0 0}
     set index 0
     foreach cycle $sequence {
@@ -125,33 +136,26 @@ proc bench {file title sequence settings} {
         puts $f "xload$bit q$bit 0 0 vdd vdd load$bit sky130_fd_sc_hd__buf_1"
     }
 
-    set saves {v(vdd) i(vdd) i(vdda) i(vneg_source)}
+    set saves {v(vdd) i(vdd) i(vdda) i(vneg)}
     for {set bit 0} {$bit < $columns} {incr bit} { lappend saves v(q$bit) }
 
+    # each wordline's own windows, from 1 ns before the edge that opens its row until 2 ns after the
+    # next edge; the check builds them from the time vector, so that they add no breakpoints
     set masks {}
     if {[dict get $option wordlines]} {
-        puts $f "\n* wordline masks: high from the edge that opens the row until 2 ns after the next edge"
         foreach {kind prefix} {read rwl write wwl} {
             for {set row 0} {$row < $rows} {incr row} {
-                set points {0 0}
+                set windows {}
                 set index 0
                 foreach cycle $sequence {
                     if {[lindex $cycle 0] eq $kind && [lindex $cycle 1] == $row} {
                         set rise [expr {[edge_time $start $period $index] - 1e-9}]
-                        set fall [expr {$rise + $period + 3e-9}]
-                        lappend points [seconds $rise] 0 [seconds [expr {$rise + 1e-11}]] 1 \
-                            [seconds $fall] 1 [seconds [expr {$fall + 1e-11}]] 0
+                        lappend windows [seconds $rise] [seconds [expr {$rise + $period + 3e-9}]]
                     }
                     incr index
                 }
                 lappend saves v(xdut.$prefix$row)
-                if {[llength $points] > 2} {
-                    puts $f [pwl_line vmask_$prefix$row mask_$prefix$row $points]
-                    lappend masks $prefix$row mask_$prefix$row
-                    lappend saves v(mask_$prefix$row)
-                } else {
-                    lappend masks $prefix$row {}
-                }
+                lappend masks $prefix$row $windows
             }
         }
     }
@@ -163,7 +167,11 @@ proc bench {file title sequence settings} {
     puts $f ".control"
     puts $f "save [join $saves { }]"
     if {[dict get $option analysis] eq ""} {
-        puts $f "tran [dict get $option step] [seconds $stop] 0 [dict get $option step]"
+        # the largest step: the edges are breakpoints of their sources, so the quiet stretches
+        # between them may take long steps
+        set tmax [dict get $option tmax]
+        if {$tmax eq ""} { set tmax [dict get $option step] }
+        puts $f "tran [dict get $option step] [seconds $stop] 0 $tmax"
     } else {
         puts $f [dict get $option analysis]
     }
@@ -217,12 +225,12 @@ proc bench {file title sequence settings} {
     if {[llength $masks]} {
         puts $f "\n* highest level of any wordline outside the cycle that selects it"
         puts $f "let peak = -1"
-        foreach {wordline mask} $masks {
-            if {$mask eq ""} {
-                puts $f "let level = vecmax(v(xdut.$wordline))"
-            } else {
-                puts $f "let level = vecmax(v(xdut.$wordline) - 10 * v($mask))"
+        foreach {wordline windows} $masks {
+            puts $f "let mask = 0 * time"
+            foreach {from to} $windows {
+                puts $f "let mask = mask + (time gt $from) * (time lt $to)"
             }
+            puts $f "let level = vecmax(v(xdut.$wordline) - 10 * mask)"
             puts $f "if level > peak\n  let peak = level\nend"
         }
         puts $f "let peak_unselected_mv = 1000 * peak"
@@ -253,8 +261,12 @@ foreach pattern {checkerboard inverse_board} {
 }
 set interrupted [llength $sequence]
 lappend sequence [list write 7 [checkerboard 7]]
+# two cycles for the cut write to end, 0.5 us asleep with the clock stopped, then the clock runs
+# through t_wake (1 us, 20 cycles) and one cycle more
 set asleep [llength $sequence]
-for {set cycle 0} {$cycle < 60} {incr cycle} { lappend sequence {idle 0 0} }
+lappend sequence {idle 0 0} {idle 0 0}
+for {set cycle 0} {$cycle < 10} {incr cycle} { lappend sequence {stop 0 0} }
+for {set cycle 0} {$cycle < 21} {incr cycle} { lappend sequence {idle 0 0} }
 set awake [llength $sequence]
 for {set row 0} {$row < $rows} {incr row} {
     set word [inverse [checkerboard $row]]
@@ -265,7 +277,7 @@ set start 400e-9
 set sleep_rise "[seconds [expr {$start + $interrupted * $period}]] + tsleep_write"
 set first_access [expr {$start + $awake * $period}]
 bench benches/macro.spice "puca macro: checkerboard, inverse, write cut by sleep, wake and read" $sequence [dict create \
-    period $period \
+    period $period tmax 5n \
     sleep [list "{$sleep_rise}" 0 "{$sleep_rise + tedge}" {{vdd}} \
         "{[seconds $first_access] - twake}" {{vdd}} "{[seconds $first_access] - twake + tedge}" 0]]
 
@@ -278,10 +290,10 @@ for {set row 0} {$row < 8} {incr row} {
 set first [expr {$start + 4 * $period}]
 set last [expr {$start + [llength $sequence] * $period}]
 bench benches/active_current.spice "puca supply current, alternating reads and writes at 10 MHz" $sequence [dict create \
-    period $period step 1n wordlines 0 measures [list \
+    period $period step 1n tmax 5n wordlines 0 measures [list \
     "meas tran vdd_current avg i(vdd) from=[seconds $first] to=[seconds $last]" \
     "meas tran vdda_current avg i(vdda) from=[seconds $first] to=[seconds $last]" \
-    "meas tran vneg_current avg i(vneg_source) from=[seconds $first] to=[seconds $last]" \
+    "meas tran vneg_current avg i(vneg) from=[seconds $first] to=[seconds $last]" \
     "let supply_current = -1e6 * (vdd_current + vdda_current)" \
     "let vneg_current_ua = 1e6 * vneg_current" \
     "echo \"supply_current = \$&supply_current\"" \
@@ -294,8 +306,12 @@ set sequence {{idle 0 0} {idle 0 0}}
 for {set row 0} {$row < $rows} {incr row} { lappend sequence [list write $row [checkerboard $row]] }
 set asleep [llength $sequence]
 set hold 20e-6
+# the clock stops through the supply ramps and the hold, and runs again 1.1 us before the first read
 set idle_cycles [expr {int((2e-6 + $hold + 2e-6) / $period)}]
-for {set cycle 0} {$cycle < $idle_cycles} {incr cycle} { lappend sequence {idle 0 0} }
+set running 22
+lappend sequence {idle 0 0} {idle 0 0}
+for {set cycle 2} {$cycle < $idle_cycles - $running} {incr cycle} { lappend sequence {stop 0 0} }
+for {set cycle 0} {$cycle < $running} {incr cycle} { lappend sequence {idle 0 0} }
 set awake [llength $sequence]
 for {set row 0} {$row < $rows} {incr row} { lappend sequence [list read $row [checkerboard $row]] }
 set sleep_rise [expr {$start + $asleep * $period + 100e-9}]
@@ -303,14 +319,16 @@ set first_access [expr {$start + $awake * $period}]
 set ramp_down [expr {$sleep_rise + 500e-9}]
 set ramp_up [expr {$ramp_down + 1e-6 + $hold}]
 bench benches/retention.spice "puca retention of a checkerboard with both supplies at 1.2 V" $sequence [dict create \
-    period $period step 2n wordlines 0 \
+    period $period step 2n tmax 20n wordlines 0 \
     supply [list 0 {{vdd}} [seconds $ramp_down] {{vdd}} [seconds [expr {$ramp_down + 1e-6}]] 1.2 \
         [seconds $ramp_up] 1.2 [seconds [expr {$ramp_up + 1e-6}]] {{vdd}}] \
     sleep [list [seconds $sleep_rise] 0 [seconds [expr {$sleep_rise + 100e-12}]] {{vdd}} \
         "{[seconds $first_access] - twake}" {{vdd}} "{[seconds $first_access] - twake + tedge}" 0]]
 
 # standby: the array holds a checkerboard in sleep from the start; the operating point is steered by
-# .nodeset on every storage node, then a long transient lets the cells settle to their leakage balance
+# .nodeset on every storage node, then a transient of 1e4 s lets the cells settle to their leakage
+# balance, as in the stored-level bench. The current after 10 ms, before the storage nodes have
+# settled, is printed beside it.
 set extra {}
 set nodesets {}
 for {set row 0} {$row < $rows} {incr row} {
@@ -326,18 +344,21 @@ lappend extra "* one more cell on its own supply, for 256 times the current of a
 lappend extra "vdda_single vdda_single 0 {vdd}"
 lappend extra "xsingle vneg vneg 0 0 0 vdda_single 0 puca_bitcell"
 lappend extra ".nodeset v(xsingle.q)={vdd} v(xsingle.qb)=0"
-bench benches/standby.spice "puca array standby current in sleep, checkerboard" {{idle 0 0}} [dict create \
+bench benches/standby.spice "puca array standby current in sleep, checkerboard" {{stop 0 0}} [dict create \
     checks 0 wordlines 0 options "gmin=1e-18" extra $extra saves {i(vdda_single)} \
     sleep {0 {{vdd}}} analysis [join {
-        "tran 1u 10m 0 1m"
+        "tran 1u 1e4 0 100"
         "let last = length(time) - 1"
         "let array_current = -1e9 * i(vdda)[last]"
         "let single_times_256 = -256e9 * i(vdda_single)[last]"
+        "meas tran early_current find i(vdda) at=10m"
+        "let array_current_10ms = -1e9 * early_current"
         "echo \"array_current = $&array_current\""
+        "echo \"array_current_10ms = $&array_current_10ms\""
         "echo \"single_times_256 = $&single_times_256\""
         "set first_current = $&array_current"
         "option gmin=1e-19"
-        "tran 1u 10m 0 1m"
+        "tran 1u 1e4 0 100"
         "let last = length(time) - 1"
         "let array_current_gmin19 = -1e9 * i(vdda)[last]"
         "let gmin_shift_pct = 100 * abs(array_current_gmin19 / $first_current - 1)"

@@ -108,8 +108,41 @@ edge is slow.
 
 ## Simulation time
 
-### Expanding the whole macro takes ngspice about 9 minutes
-ngspice expands the kit's device subcircuits in a time that grows with the square of the instance count
-(400 transistors in 2 s, 1,600 in 51 s), so the whole macro spends about 9 minutes and 4 GB before its
-first time step, and its 40 time points of a 60 ns run take 4.5 s. The whole-macro benches are run four
-at a time in CI, and the column and cell benches keep their device counts small.
+### Whole-macro benches past their time-out
+The first whole-macro runs stopped at their 10-minute limit. The clock kept running through sleep and
+through the 20 us hold of the retention bench, every edge of every wordline mask was a breakpoint of its
+own source, and the step was capped at 0.5 ns, so a run of 7.55 us needed more than 15,000 time points
+at about 0.1 s each for some 5,000 devices. The benches now stop the clock while SLEEP is high and start
+it again before SLEEP falls, so that t_wake still runs with the clock going; the sleep of the macro bench
+lasts 0.68 us; the largest step is 5 ns (20 ns in the retention bench), the sources' own corners being
+breakpoints; the wordline masks are built from the time vector in the check instead of being sources; and
+the whole-macro benches have 30 minutes. Expanding the kit's device subcircuits of the whole macro takes
+about 2 minutes and 3.7 GB (runs `signoff sim` of active_current, retention and standby, whose first
+operating point was printed 2 minutes after start).
+
+### Sense decisions taken between two time points
+With the masks gone, the macro bench read 19 wrong bits at tt: the first read of row 0 (bits 0, 4 and 6)
+and the first two reads after wake (every 0 read as 1). Each cell held its data and each read bitline
+stayed 270 mV above VREF, yet OV fell instead of OR. The latch regenerated within one step of 0.18 ns,
+and OR and OV rang by 50 mV from one point to the next, the mark of trapezoidal integration on a stiff
+node. The same decks gave no error when run without the compatibility mode that sign-off sets, so the
+outcome was numerical. The whole-macro benches now integrate with Gear's method, which read all eight
+bits of that first read right (a run to 1.4 us in 3,419 points; trapezoidal with trtol = 1 also read
+right, in 5,976 points).
+
+### The supply current of VNEG was not measured
+The active-current bench measured `i(vneg_source)`, the name of the node, so its measure failed. The
+source is `vneg`, and the bench measures `i(vneg)`.
+
+### Standby current taken before the cells settle
+The standby bench first took the current after 10 ms in sleep. The storage nodes drift for far longer
+(see the stored-level bench), so the bench now runs 1e4 s from its operating point, as the stored-level
+bench does, and prints the 10 ms figure beside it. At ff, 1.78 V, 105 C the two agree within 1% (24.2 and
+24.4 nA, schematic, `signoff sim signoff/puca.toml standby --corner ff`), above the 20 nA limit. In a
+single cell at that corner, run once with a zero-volt probe on every terminal (a scratch deck, not kept),
+the largest share was the drain junction of N2 at VDDA, which is the two outer diffusions of its two
+fingers (1.16 um2, 9.16 um): about 14 pA of each half's 37 pA. In that run both storage nodes ended at
+0.22 V after 1e4 s, so the cell had lost its state, as the stored-level rows show at 1.78 V and 105 C;
+the array current of the standby bench moved by less than 1% from 10 ms to 1e4 s. Moving the VDDA side of N2 to the shared middle diffusion
+halves that junction but doubles the one on X2, which sets the stored 1, so it waits for the next sizing
+pass of the cell together with the stored-level rows.
