@@ -100,8 +100,13 @@ proc bench {file title sequence settings} {
     foreach cycle $sequence {
         if {[lindex $cycle 0] eq "read"} {
             set rise [seconds [edge_time $start $period $index]]
-            lappend strobe "{$rise + tsae}" 0 "{$rise + tsae + tedge}" "{vdd}" \
-                "{$rise + tperiod/2}" "{vdd}" "{$rise + tperiod/2 + tedge}" 0
+            lappend strobe "{$rise + tsae}" 0 "{$rise + tsae + tedge}" "{vdd}"
+            # flat corners every 0.2 ns while the 16 latches decide: each is a breakpoint, after which
+            # ngspice takes short steps, so that no latch resolves within one long step
+            for {set corner 1} {$corner <= 8} {incr corner} {
+                lappend strobe "{$rise + tsae + tedge + [format %.1fe-9 [expr {$corner * 0.2}]]}" "{vdd}"
+            }
+            lappend strobe "{$rise + tperiod/2}" "{vdd}" "{$rise + tperiod/2 + tedge}" 0
         }
         incr index
     }

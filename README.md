@@ -50,7 +50,9 @@ RESULTS_TABLE
 | `make test` | runs the project's own tests (the trim window computation) |
 
 `bash .ci/run` is what CI runs: it installs what is missing, builds everything from source, runs
-`make test` and then `make check`.
+`make test` and then `make check`, and prints the wall and CPU time of each bench. For that it puts
+`.ci/bin/ngspice` first on PATH, a script that runs the installed ngspice unchanged and records the time
+of each run in its run folder; `scripts/ci_times.tcl` adds them up by bench.
 
 ## Tools
 
@@ -72,7 +74,7 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. While r
 | `xschem/` | leaf schematics (puca_halfcell, puca_bitcell, puca_decoder, puca_wldrv, puca_wrdrv, puca_sense, puca_ref, puca_ctrl) and the scripts that type out the regular ones |
 | `spice/` | levels above the leaves, typed out by `scripts/gen_netlists.tcl`: puca_array, puca_wires (estimated wire loads), puca (the top) |
 | `benches/` | ngspice testbenches; the whole-macro ones are typed out by `scripts/gen_benches.tcl`; `benches/include/timing.spice` holds every timing constant |
-| `scripts/` | generators and the trim command |
+| `scripts/` | generators, the trim command and the CI time summary |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the project's own tests, their cases and the planted faults |
 | `doc/` | design review table and design notes |

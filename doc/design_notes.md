@@ -126,9 +126,13 @@ and the first two reads after wake (every 0 read as 1). Each cell held its data 
 stayed 270 mV above VREF, yet OV fell instead of OR. The latch regenerated within one step of 0.18 ns,
 and OR and OV rang by 50 mV from one point to the next, the mark of trapezoidal integration on a stiff
 node. The same decks gave no error when run without the compatibility mode that sign-off sets, so the
-outcome was numerical. The whole-macro benches now integrate with Gear's method, which read all eight
-bits of that first read right (a run to 1.4 us in 3,419 points; trapezoidal with trtol = 1 also read
-right, in 5,976 points).
+outcome was numerical. Gear's method read that first read right (a run to 1.4 us in 3,419 points;
+trapezoidal with trtol = 1 also did, in 5,976 points), but in the sign-off run of CI the macro bench at
+tt then read every bit as 1 from the fourth read of the inverse pattern until sleep (104 bits), each
+time with the bitline of a 0 at 1.6 V against a VREF of 1.33 V and OV falling. Once the steps fell into
+the same pattern every cycle, every latch resolved the wrong way. The strobe of the whole-macro benches
+now has a flat corner every 0.2 ns for 1.6 ns after its edge; each is a breakpoint, after which ngspice
+restarts with a short step, so no latch resolves within one long step.
 
 ### The supply current of VNEG was not measured
 The active-current bench measured `i(vneg_source)`, the name of the node, so its measure failed. The
