@@ -60,7 +60,8 @@ row or run that covers it. Cases found later in simulation are in the design not
      - serious
      - Column benches with bench-driven wordlines, one trim per corner with its read-backs inside the
        same command, faults aimed at short rows, and a cap of 200 CPU-minutes.
-     - CI prints the wall and CPU time of each bench, recorded for every ngspice run
+     - CI prints the wall and CPU time of each bench, recorded for every ngspice run. The run of
+       2026-12-24 took 255.7 CPU-minutes, over the cap; the whole-macro benches take 120 of them
    * - R8
      - Read access taken at the bench's own strobe measures the bench, not the read path.
      - moderate

@@ -39,7 +39,35 @@ The table gives each row of the specification as measured by the sign-off run of
 (`signoff run signoff/puca.toml`, report in `build/signoff/puca/`). Figures are worst over the corners
 and samples of the row. No figure here comes from an extracted layout or from a model yet.
 
-RESULTS_TABLE
+Run: `bash .ci/run` on a clean clone of commit d4908f5, 2026-12-24 (signoff 1.6c);
+all figures from the schematic with estimated wire loads.
+
+| Row | Limit | Figure, worst case | Where | State |
+|---|---|---|---|---|
+| function_typical | 0 bits | 0 bits | tt | met |
+| function | 0 bits | 0 bits | every corner | met |
+| array_standby | at most 20 nA | 24.2 nA | ff, 1.78 V, 105 C | missed, pending |
+| supply_current | at most 100 uA | 33.4 uA | tt, 1.7 V, 25 C | met |
+| read_access | at most 5 ns | 3.94 ns | ss, 1.62 V, 0 C | met |
+| trim_window | at least 6 codes | 32 codes | every corner, 25 C, 1.7 V | met |
+| post_trim_ends | 0 bits | 16 bits | fs, read-back at 1.62 V, 0 C | missed, pending |
+| post_trim_mismatch | 0 bits | 0 bits | tt, 200 samples | met |
+| hold_margin | at least 300 mV | 86 mV | tt, 1.62 V, 105 C, 200 samples | missed, pending |
+| write_margin | at least 400 mV | 345 mV | ss, 1.62 V, 105 C | missed, pending |
+| retention_1v2 (stretch) | 0 bits | 0 bits | tt | met |
+| standby_typical (stretch) | at most 1 nA | 0.005 nA | tt | met |
+| stored_one (project) | at least 0.9 VDDA | -0.36 VDDA (a level outside the rails, not trusted; 0.68 VDDA at best) | sf, 1.78 V, 25 C | missed, pending |
+| stored_zero (project) | at most 0.1 VDDA | 1.37 VDDA | sf, 1.78 V, 25 C | missed, pending |
+| write_disturb (project) | 0 cells | 0 | every corner | met |
+| unselected_wordlines (project) | at most 0 mV | -169.5 mV | ff | met |
+| late_inputs_and_sleep (project) | 0 bits | 0 | every corner | met |
+| code_settle (project) | at most 2000 ns | 1714 ns | sf | met |
+| trim_holes, trim_code_nominal (project) | 0 codes; code 15 | 0; 15 | every corner; tt | met |
+
+The model, the trim-search controller and the drawn array are not built yet; their rows are in
+`signoff/pending`, and the run ends SIGNOFF OPEN. The planted fault (a write wordline label moved to
+the read wordline) is pending too: it aims at write_margin, which already fails at ss, 105 C. The sign-off run took 255.7 CPU-minutes of ngspice (the 200 CPU-minute budget of CI is exceeded; the five
+whole-macro runs take 120 of them), and the whole CI run 57 minutes of wall time with five runs at once.
 
 ## Use
 
