@@ -6,7 +6,7 @@ vwbl wbl 0 0
 vwblb wblb 0 0
 xa qb_in q wbl wwl vdda 0 puca_halfcell
 xb q_in qb wblb wwl vdda 0 puca_halfcell
-vforce noise trial pwl(0 -1 1e4 -1 1.0001e4 0)
+vforce noise trial pwl(0 -1 1e4 -1 1.1e4 0)
 vtrial trial 0 dc 0
 ea q q_in noise 0 1
 eb qb_in qb noise 0 1
@@ -20,14 +20,14 @@ let polarity = 1
 let state = 0
 while state < 2
   let force = -polarity
-  alter @vforce[pwl] = [ 0 $&force 1e4 $&force 1.0001e4 0 ]
+  alter @vforce[pwl] = [ 0 $&force 1e4 $&force 1.1e4 0 ]
   let low = 0
   let high = 1.0
   let step = 0
   while step < 7
     let trial = (low + high) / 2
     alter vtrial dc = polarity * trial
-    tran 2000 2e4
+    tran 2000 2.1e4
     let last = length(time) - 1
     let kept = polarity * (v(q)[last] - v(qb)[last])
     set held = 0

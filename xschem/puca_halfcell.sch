@@ -18,12 +18,12 @@ C {devices/lab_pin.sym} -20 -160 0 0 {name=l2 lab=OUT}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l3 lab=X2}
 C {devices/lab_pin.sym} 20 -160 0 0 {name=l4 lab=VSS}
 T {two fingers on one shared source: most restoring leak for the n+ it adds to X2} 60 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP2 L=0.15 W=0.42 nf=1 mult=1 ad=0.06 as=0.12 pd=1.13 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP2 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l5 lab=X2}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l6 lab=IN}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l7 lab=OUT}
 C {devices/lab_pin.sym} 20 -60 0 0 {name=l8 lab=VDDA}
-T {minimum L: a weak 1 still turns it on} 60 -80 0 0 0.2 0.2 {}
+T {wide: restores the 1 through X2 against the n+ leakage of Q} 60 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MN1 L=0.15 W=0.42 nf=1 mult=1 ad=0.075 as=0.12 pd=0.71 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 10 0 0 {name=l9 lab=OUT}
 C {devices/lab_pin.sym} -20 40 0 0 {name=l10 lab=IN}
@@ -34,8 +34,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 140 0 0 {name=MP1 L=1 W=1 nf=1 mult=1 ad=0.29 a
 C {devices/lab_pin.sym} 20 110 0 0 {name=l13 lab=X1}
 C {devices/lab_pin.sym} -20 140 0 0 {name=l14 lab=OUT}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 20 140 0 0 {name=l16 lab=VSS}
-T {n-well at VSS, long L: leaks enough at VGS 0 to hold a 0 against the GIDL of MP2, little at negative VGS} 60 120 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 140 0 0 {name=l16 lab=X1}
+T {own n-well tied to X1: its source junction no longer clamps X1} 60 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -160 0 0 {name=MN7 L=1 W=0.42 nf=1 mult=1 ad=0.06 as=0.075 pd=0.71 ps=0.71 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -190 0 0 {name=l17 lab=BL}
 C {devices/lab_pin.sym} 380 -160 0 0 {name=l18 lab=WWL}
