@@ -41,6 +41,7 @@ macro: netlist
 
 test: tools
 	tclsh tests/test_trim_window.tcl
+	tclsh tests/test_ci_times.tcl
 
 check: netlist
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/"; exit 1; }

@@ -1,7 +1,67 @@
 #!/usr/bin/env tclsh
-# prints the wall and CPU seconds of every bench of a sign-off run, summed over its corners, samples and
-# fault runs, from the ngspice.times files that the CI timing script leaves in each run folder
+# prints the wall time, CPU time and peak memory of every bench of a sign-off run, summed over its
+# corners, samples and fault runs, from the ngspice.times files that the CI timing script leaves in
+# each run folder, and the most memory that the runs held at once
 # usage: tclsh scripts/ci_times.tcl build/signoff/NAME
+
+# one run a line: wall seconds, CPU seconds, peak resident kB, start in epoch seconds
+proc read_times {text source} {
+    set runs {}
+    foreach line [split [string trim $text] \n] {
+        if {[llength $line] != 4} {
+            error "unreadable timing line '$line' in $source"
+        }
+        foreach value $line {
+            if {![string is double -strict $value] || $value < 0} {
+                error "unreadable timing line '$line' in $source"
+            }
+        }
+        lappend runs $line
+    }
+    if {![llength $runs]} {
+        error "no timing line in $source"
+    }
+    return $runs
+}
+
+# the largest sum of peak memory over runs that overlap in time, in kB; taking each run's peak over
+# its whole life makes this an upper bound of what the machine held
+proc concurrent_peak {runs} {
+    set events {}
+    foreach run $runs {
+        lassign $run wall cpu peak start
+        lappend events [list $start 1 $peak] [list [expr {$start + $wall}] 0 $peak]
+    }
+    # at equal times an end comes before a start
+    set events [lsort -real -index 0 [lsort -integer -index 1 $events]]
+    set held 0
+    set most 0
+    foreach event $events {
+        lassign $event time starting peak
+        set held [expr {$starting ? $held + $peak : $held - $peak}]
+        if {$held > $most} {
+            set most $held
+        }
+    }
+    return $most
+}
+
+# wall, CPU, runs and the largest single peak of each bench
+proc bench_table {named_runs} {
+    set table {}
+    foreach {bench runs} $named_runs {
+        foreach run $runs {
+            lassign $run wall cpu peak
+            if {![dict exists $table $bench]} {
+                dict set table $bench [list 0 0.0 0.0 0]
+            }
+            lassign [dict get $table $bench] count wall_sum cpu_sum most
+            dict set table $bench [list [incr count] [expr {$wall_sum + $wall}] [expr {$cpu_sum + $cpu}] \
+                [expr {max($most, $peak)}]]
+        }
+    }
+    return $table
+}
 
 proc times_files {folder} {
     set found [glob -nocomplain -directory $folder -type f ngspice.times]
@@ -11,45 +71,47 @@ proc times_files {folder} {
     return $found
 }
 
-set root [lindex $argv 0]
-if {$root eq "" || ![file isdirectory $root]} {
-    puts "error: no sign-off folder '$root'"
-    exit 1
-}
-set files [times_files $root]
-if {![llength $files]} {
-    puts "error: no ngspice timing was recorded under $root"
-    exit 1
-}
-
-# a run folder is named by the part of its path below the sign-off folder: its check, then its bench
-array set wall {}
-array set cpu {}
-array set runs {}
-foreach file $files {
-    set parts [file split [string range [file dirname $file] [string length $root]+1 end]]
-    set bench [join [lrange $parts 0 1] /]
-    set in [open $file]
-    foreach line [split [string trim [read $in]] \n] {
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]
-            || ![string is double -strict [lindex $line 1]]} {
-            puts "error: unreadable timing line '$line' in $file"
-            exit 1
-        }
-        set wall($bench) [expr {[info exists wall($bench)] ? $wall($bench) + [lindex $line 0] : [lindex $line 0]}]
-        set cpu($bench) [expr {[info exists cpu($bench)] ? $cpu($bench) + [lindex $line 1] : [lindex $line 1]}]
-        incr runs($bench)
+proc report {root} {
+    set files [times_files $root]
+    if {![llength $files]} {
+        error "no ngspice timing was recorded under $root"
     }
-    close $in
+
+    # a run folder is named by the part of its path below the sign-off folder: its check, then its bench
+    set named {}
+    set all {}
+    foreach file $files {
+        set parts [file split [string range [file dirname $file] [string length $root]+1 end]]
+        set in [open $file]
+        set runs [read_times [read $in] $file]
+        close $in
+        lappend named [join [lrange $parts 0 1] /] $runs
+        lappend all {*}$runs
+    }
+
+    set table [bench_table $named]
+    puts [format "%-40s %6s %10s %10s %12s" "check/bench" runs "wall (s)" "CPU (s)" "peak (MB)"]
+    set total_wall 0
+    set total_cpu 0
+    foreach bench [lsort [dict keys $table]] {
+        lassign [dict get $table $bench] count wall cpu peak
+        puts [format "%-40s %6d %10.1f %10.1f %12.0f" $bench $count $wall $cpu [expr {$peak / 1024.0}]]
+        set total_wall [expr {$total_wall + $wall}]
+        set total_cpu [expr {$total_cpu + $cpu}]
+    }
+    puts [format "%-40s %6s %10.1f %10.1f" "all ngspice runs" "" $total_wall $total_cpu]
+    puts [format "ngspice CPU time of the sign-off run: %.1f minutes" [expr {$total_cpu / 60.0}]]
+    puts [format "most memory held by ngspice runs at once: %.1f GB" [expr {[concurrent_peak $all] / 1048576.0}]]
 }
 
-puts [format "%-40s %6s %10s %10s" "check/bench" runs "wall (s)" "CPU (s)"]
-set total_wall 0
-set total_cpu 0
-foreach bench [lsort [array names wall]] {
-    puts [format "%-40s %6d %10.1f %10.1f" $bench $runs($bench) $wall($bench) $cpu($bench)]
-    set total_wall [expr {$total_wall + $wall($bench)}]
-    set total_cpu [expr {$total_cpu + $cpu($bench)}]
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set root [lindex $argv 0]
+    if {$root eq "" || ![file isdirectory $root]} {
+        puts "error: no sign-off folder '$root'"
+        exit 1
+    }
+    if {[catch {report $root} message]} {
+        puts "error: $message"
+        exit 1
+    }
 }
-puts [format "%-40s %6s %10.1f %10.1f" "all ngspice runs" "" $total_wall $total_cpu]
-puts [format "ngspice CPU time of the sign-off run: %.1f minutes" [expr {$total_cpu / 60.0}]]
