@@ -60,7 +60,7 @@ proc bench {file title sequence settings} {
     global rows columns
     set option [dict merge {
         period 50e-9 sleep {} supply {} tail 0 checks 1 wordlines 1 options "klu method=gear" measures {} step 0.5n tmax {}
-        extra {} analysis {} saves {}
+        extra {} analysis {} saves {} oxide 0
     } $settings]
     set period [dict get $option period]
     set start 400e-9
@@ -141,7 +141,7 @@ proc bench {file title sequence settings} {
         puts $f "xload$bit q$bit 0 0 vdd vdd load$bit sky130_fd_sc_hd__buf_1"
     }
 
-    set saves {v(vdd) i(vdd) i(vdda) i(vneg)}
+    set saves {v(vdd)}
     for {set bit 0} {$bit < $columns} {incr bit} { lappend saves v(q$bit) }
 
     # each wordline's own windows, from 1 ns before the edge that opens its row until 2 ns after the
@@ -165,12 +165,25 @@ proc bench {file title sequence settings} {
         }
     }
 
+    # nets that face a wordline or VNEG across one device, for the oxide bound
+    set high_nets {v(vdd) v(vdda)}
+    set low_nets {v(vneg)}
+    if {[dict get $option oxide]} {
+        for {set row 0} {$row < $rows} {incr row} {
+            foreach prefix {wwl wwld rwl rwld} { lappend low_nets v(xdut.$prefix$row) }
+        }
+        for {set column 0} {$column < $columns} {incr column} {
+            foreach prefix {wbl wbld wblb wblbd rbl rbls} { lappend high_nets v(xdut.$prefix$column) }
+        }
+        lappend saves {*}[lrange $high_nets 1 end] {*}$low_nets
+    }
+
     foreach line [dict get $option extra] { puts $f $line }
     lappend saves {*}[dict get $option saves]
 
     puts $f "\n.options [dict get $option options]"
     puts $f ".control"
-    puts $f "save [join $saves { }]"
+    puts $f "save [join [lsort -unique $saves] { }]"
     if {[dict get $option analysis] eq ""} {
         # the largest step: the edges are breakpoints of their sources, so the quiet stretches
         # between them may take long steps
@@ -181,6 +194,8 @@ proc bench {file title sequence settings} {
         puts $f [dict get $option analysis]
     }
     puts $f "let supply = v(vdd)\[0\]"
+    puts $f "let time_points = length(time)"
+    puts $f "echo \"time_points = \$&time_points\""
 
     if {[dict get $option checks]} {
         puts $f "\n* every expected bit not read back as written is an error; the margin is the"
@@ -242,6 +257,17 @@ proc bench {file title sequence settings} {
         puts $f "echo \"peak_unselected_mv = \$&peak_unselected_mv\""
     }
 
+    if {[dict get $option oxide]} {
+        puts $f "\n* largest voltage across one oxide or junction: at each time point the highest of VDD, VDDA and"
+        puts $f "* every bitline against the lowest of VNEG and every wordline, a bound for every device between them"
+        puts $f "let high = [lindex $high_nets 0]"
+        foreach net [lrange $high_nets 1 end] { puts $f "let high = high + ($net - high) * ($net gt high)" }
+        puts $f "let low = [lindex $low_nets 0]"
+        foreach net [lrange $low_nets 1 end] { puts $f "let low = low + ($net - low) * ($net lt low)" }
+        puts $f "let oxide_peak_v = vecmax(high - low)"
+        puts $f "echo \"oxide_peak_v = \$&oxide_peak_v\""
+    }
+
     foreach line [dict get $option measures] { puts $f $line }
     puts $f ".endc"
     puts $f ".end"
@@ -266,12 +292,12 @@ foreach pattern {checkerboard inverse_board} {
 }
 set interrupted [llength $sequence]
 lappend sequence [list write 7 [checkerboard 7]]
-# two cycles for the cut write to end, 0.5 us asleep with the clock stopped, then the clock runs
-# through t_wake (1 us, 20 cycles) and one cycle more
+# two cycles for the cut write to end, then the clock stops through sleep and most of t_wake, and runs
+# again for the last four cycles before the first access
 set asleep [llength $sequence]
 lappend sequence {idle 0 0} {idle 0 0}
-for {set cycle 0} {$cycle < 10} {incr cycle} { lappend sequence {stop 0 0} }
-for {set cycle 0} {$cycle < 21} {incr cycle} { lappend sequence {idle 0 0} }
+for {set cycle 0} {$cycle < 27} {incr cycle} { lappend sequence {stop 0 0} }
+for {set cycle 0} {$cycle < 4} {incr cycle} { lappend sequence {idle 0 0} }
 set awake [llength $sequence]
 for {set row 0} {$row < $rows} {incr row} {
     set word [inverse [checkerboard $row]]
@@ -282,7 +308,7 @@ set start 400e-9
 set sleep_rise "[seconds [expr {$start + $interrupted * $period}]] + tsleep_write"
 set first_access [expr {$start + $awake * $period}]
 bench benches/macro.spice "puca macro: checkerboard, inverse, write cut by sleep, wake and read" $sequence [dict create \
-    period $period tmax 5n \
+    period $period tmax 5n oxide 1 \
     sleep [list "{$sleep_rise}" 0 "{$sleep_rise + tedge}" {{vdd}} \
         "{[seconds $first_access] - twake}" {{vdd}} "{[seconds $first_access] - twake + tedge}" 0]]
 
@@ -295,7 +321,7 @@ for {set row 0} {$row < 8} {incr row} {
 set first [expr {$start + 4 * $period}]
 set last [expr {$start + [llength $sequence] * $period}]
 bench benches/active_current.spice "puca supply current, alternating reads and writes at 10 MHz" $sequence [dict create \
-    period $period step 1n tmax 5n wordlines 0 measures [list \
+    period $period step 1n tmax 5n wordlines 0 saves {i(vdd) i(vdda) i(vneg)} measures [list \
     "meas tran vdd_current avg i(vdd) from=[seconds $first] to=[seconds $last]" \
     "meas tran vdda_current avg i(vdda) from=[seconds $first] to=[seconds $last]" \
     "meas tran vneg_current avg i(vneg) from=[seconds $first] to=[seconds $last]" \
@@ -330,43 +356,115 @@ bench benches/retention.spice "puca retention of a checkerboard with both suppli
     sleep [list [seconds $sleep_rise] 0 [seconds [expr {$sleep_rise + 100e-12}]] {{vdd}} \
         "{[seconds $first_access] - twake}" {{vdd}} "{[seconds $first_access] - twake + tedge}" 0]]
 
-# standby: the array holds a checkerboard in sleep from the start; the operating point is steered by
-# .nodeset on every storage node, then a transient of 1e4 s lets the cells settle to their leakage
-# balance, as in the stored-level bench. The current after 10 ms, before the storage nodes have
-# settled, is printed beside it.
-set extra {}
-set nodesets {}
-for {set row 0} {$row < $rows} {incr row} {
-    set word [checkerboard $row]
-    for {set column 0} {$column < $columns} {incr column} {
-        set one [expr {($word >> $column) & 1}]
-        set cell xdut.xarray.xcell_${row}_$column
-        lappend nodesets "v($cell.q)=[expr {$one ? {{vdd}} : 0}] v($cell.qb)=[expr {$one ? 0 : {{vdd}}}]"
+# standby: puca_array with its wordline drivers, write drivers and sense clamps held in the sleep state,
+# the cells steered by .nodeset to a checkerboard and left 1e4 s to settle to their leakage balance.
+# The VDDA pin feeds the cells alone, so its current is the array standby current. The bench compares
+# the last point with the one at half its time, and counts every cell that has lost its state.
+proc standby_bench {file} {
+    global rows columns
+    set half 5e3
+    set stop 1e4
+    set f [open $file w]
+    puts $f "puca array standby current in sleep, checkerboard"
+    puts $f "* generated by scripts/gen_benches.tcl"
+    puts $f ".include spice/puca_wires.spice"
+
+    puts $f "\n* supplies; the periphery on vdd, the cells alone on vdda"
+    puts $f "vdd vdd 0 {vdd}\nvdda vdda 0 {vdd}\nvneg vneg_source 0 {vneg}\nrneg vneg_source vneg 100"
+    puts $f "vref vref 0 0"
+
+    puts $f "\n* sleep state: decoder selects high, write enable and data low, precharge off, clamps on"
+    for {set row 0} {$row < $rows} {incr row} {
+        puts $f "xwldrv_read$row vdd 0 vneg vdd rwld$row puca_wldrv"
+        puts $f "xwldrv_write$row vdd 0 vneg vdd wwld$row puca_wldrv"
     }
+    for {set column 0} {$column < $columns} {incr column} {
+        puts $f "xwrdrv$column vdd 0 0 0 wbld$column wblbd$column puca_wrdrv"
+        puts $f "xsense$column vdd 0 rbls$column vref 0 vdd vdd q$column puca_sense"
+    }
+
+    puts $f "\n* array and its wires"
+    set nets {}
+    foreach {prefix count} [list wwl $rows rwl $rows wbl $columns wblb $columns rbl $columns] {
+        set list {}
+        for {set i 0} {$i < $count} {incr i} { lappend list $prefix$i }
+        lappend nets $list
+    }
+    puts $f "xarray [join [join $nets] { }] vdda 0 puca_array"
+    set wires {}
+    foreach {near far count} [list wwld wwl $rows rwld rwl $rows wbld wbl $columns wblbd wblb $columns rbls rbl $columns] {
+        for {set i 0} {$i < $count} {incr i} { lappend wires $near$i }
+        for {set i 0} {$i < $count} {incr i} { lappend wires $far$i }
+    }
+    puts $f "xwires [join $wires { }] 0 puca_wires"
+
+    puts $f "\n* one more cell on its own supply, for 256 times the current of a single cell"
+    puts $f "vdda_single vdda_single 0 {vdd}"
+    puts $f "xsingle vneg vneg 0 0 0 vdda_single 0 puca_bitcell"
+    puts $f ".nodeset v(xsingle.q)={vdd} v(xsingle.qb)=0"
+
+    puts $f "\n* checkerboard"
+    set saves {i(vdda) i(vdda_single) i(vdd) v(vdda)}
+    set ones {}
+    set zeros {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set word [checkerboard $row]
+        for {set column 0} {$column < $columns} {incr column} {
+            set cell xarray.xcell_${row}_$column
+            if {($word >> $column) & 1} {
+                puts $f ".nodeset v($cell.q)={vdd} v($cell.qb)=0"
+                lappend ones $cell
+            } else {
+                puts $f ".nodeset v($cell.q)=0 v($cell.qb)={vdd}"
+                lappend zeros $cell
+            }
+            lappend saves v($cell.q) v($cell.qb)
+        }
+    }
+
+    puts $f "\n.options gmin=1e-18"
+    puts $f ".control"
+    puts $f "save [join [lsort -unique $saves] { }]"
+    puts $f "tran 1u $stop 0 100"
+    puts $f "let last = length(time) - 1"
+    puts $f "let supply = v(vdda)\[last\]"
+    puts $f "let array_current = -1e9 * i(vdda)\[last\]"
+    puts $f "let single_times_256 = -256e9 * i(vdda_single)\[last\]"
+    puts $f "let periphery_current = -1e9 * i(vdd)\[last\]"
+    puts $f "meas tran half_current find i(vdda) at=$half"
+    puts $f "let drift_pct = 100 * abs(-1e9 * half_current / array_current - 1)"
+    puts $f "meas tran early_current find i(vdda) at=10m"
+    puts $f "let array_current_10ms = -1e9 * early_current"
+
+    puts $f "\n* a cell has lost its state when the side written high no longer stands a quarter of VDDA above the"
+    puts $f "* other at the last point, or its nodes leave the rails by more than 5 mV anywhere"
+    puts $f "let lost_cells = 0\nlet least_split = 1\nlet outside_mv = -1000"
+    foreach {high low group} {q qb ones qb q zeros} {
+        foreach cell [set $group] {
+            puts $f "let split = (v($cell.$high)\[last\] - v($cell.$low)\[last\]) / supply"
+            puts $f "let away = 1000 * (vecmax(abs(v($cell.q) - supply / 2)) - supply / 2)"
+            puts $f "let away_bar = 1000 * (vecmax(abs(v($cell.qb) - supply / 2)) - supply / 2)"
+            puts $f "if away_bar > away\n  let away = away_bar\nend"
+            puts $f "if split < 0.25 | away > 5\n  let lost_cells = lost_cells + 1\nend"
+            puts $f "if split < least_split\n  let least_split = split\nend"
+            puts $f "if away > outside_mv\n  let outside_mv = away\nend"
+        }
+    }
+    foreach name {array_current array_current_10ms single_times_256 periphery_current drift_pct lost_cells least_split outside_mv} {
+        puts $f "echo \"$name = \$&$name\""
+    }
+
+    puts $f "\n* same figure at gmin 1e-19"
+    puts $f "set first_current = \$&array_current"
+    puts $f "option gmin=1e-19"
+    puts $f "tran 1u $stop 0 100"
+    puts $f "let last = length(time) - 1"
+    puts $f "let array_current_gmin19 = -1e9 * i(vdda)\[last\]"
+    puts $f "let gmin_shift_pct = 100 * abs(array_current_gmin19 / \$first_current - 1)"
+    puts $f "echo \"array_current_gmin19 = \$&array_current_gmin19\""
+    puts $f "echo \"gmin_shift_pct = \$&gmin_shift_pct\""
+    puts $f ".endc"
+    puts $f ".end"
+    close $f
 }
-foreach {first second} $nodesets { lappend extra ".nodeset $first $second" }
-lappend extra "* one more cell on its own supply, for 256 times the current of a single cell"
-lappend extra "vdda_single vdda_single 0 {vdd}"
-lappend extra "xsingle vneg vneg 0 0 0 vdda_single 0 puca_bitcell"
-lappend extra ".nodeset v(xsingle.q)={vdd} v(xsingle.qb)=0"
-bench benches/standby.spice "puca array standby current in sleep, checkerboard" {{stop 0 0}} [dict create \
-    checks 0 wordlines 0 options "gmin=1e-18" extra $extra saves {i(vdda_single)} \
-    sleep {0 {{vdd}}} analysis [join {
-        "tran 1u 1e4 0 100"
-        "let last = length(time) - 1"
-        "let array_current = -1e9 * i(vdda)[last]"
-        "let single_times_256 = -256e9 * i(vdda_single)[last]"
-        "meas tran early_current find i(vdda) at=10m"
-        "let array_current_10ms = -1e9 * early_current"
-        "echo \"array_current = $&array_current\""
-        "echo \"array_current_10ms = $&array_current_10ms\""
-        "echo \"single_times_256 = $&single_times_256\""
-        "set first_current = $&array_current"
-        "option gmin=1e-19"
-        "tran 1u 1e4 0 100"
-        "let last = length(time) - 1"
-        "let array_current_gmin19 = -1e9 * i(vdda)[last]"
-        "let gmin_shift_pct = 100 * abs(array_current_gmin19 / $first_current - 1)"
-        "echo \"array_current_gmin19 = $&array_current_gmin19\""
-        "echo \"gmin_shift_pct = $&gmin_shift_pct\""
-    } "\n"]]
+standby_bench benches/standby.spice
