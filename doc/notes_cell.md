@@ -101,6 +101,49 @@ and MN8, released as the wordline falls to -0.2 V, drives the 0 down to about -0
 it recovers over seconds. That excursion fails stored_levels_settled at every corner (22 to 186 mV), while
 the drift between the two points stays under 0.2 mV.
 
-## Crossing runs
+## Results of the kept cell
 
-Recorded in the table of the hand-over runs below.
+Write margin at 1.62 V (`signoff sim signoff/puca.toml write_margin --corner C -j 2`), in mV:
+
+| Corner | 0 C | 105 C |
+|---|---|---|
+| tt | 860 | 761 |
+| ss | 835 | 793 |
+| ff | 889 | 921 |
+| fs | 810 | 842 |
+| sf | 914 | 942 |
+
+Stored levels (`signoff sim signoff/puca.toml stored_levels --corner C -j 2`): the 1 is at least 0.927 VDDA
+(sf, 25 C, 1.78 V) and the 0 at most 0.065 VDDA (same run) over every corner at 1.62 and 1.78 V, 25 and
+105 C. The drift over the second half is at most 0.2 mV, gmin moves the levels by at most 0.25 mV, and no
+run loses a state. At 0 C and 1.62 V the 1 is 0.79 (sf) to 0.99 (fs) VDDA and the 0 at most 0.096 VDDA (ss),
+both states kept at every corner, but gmin moves the levels by up to 6.5 mV (tt), above the 5 mV of the
+gmin check; no row runs there.
+
+Crossings at 1.62 V, once each:
+
+| Run | Hold margin, no mismatch (mV) | Stored 1 / 0 (VDDA) | settle_mv | Write margin (mV) | Write disturb |
+|---|---|---|---|---|---|
+| fs, 105 C | 953 / 953, settled | 0.993 / 0.0001 | 22 | 842 | kept, 0.4 uV lift |
+| sf, 0 C | 914 / 875, settled | 0.788 / 0.042 | 159 | 914 | kept, 1.1 mV lift |
+| ss, 105 C | 945 / 961, settled | 0.993 / 0.002 | 130 | 793 | kept |
+| ff, 0 C | 828 / 828, two unsettled trials | 0.899 / 0.001 | 153 | 889 | kept |
+
+Hold margin over 200 mismatch samples at tt, 1.62 V (`signoff sim signoff/puca.toml hold_margin --corner
+tt --at vdd=1.62 --at temp=0,105 --samples 200 -j 1`): worst 430 mV at 0 C (sample 199) and 492 mV at
+105 C. Several samples reach the 992 mV top of the bisection range, which starts at 1.0 V, so the spread
+printed is clipped at the top. At 105 C no trial is unsettled; at 0 C 104 of the 200 samples have one to
+five unsettled trials (sample 59 has five), so hold_settled is missed there. Near its trip point the cold
+latch decides over more than the 1e4 s left after the release; a scratch run settled to 1.11e5 s had none
+unsettled at tt, 0 C without mismatch, at 7 s a run. The 400 runs took 610 CPU seconds.
+
+Failing cases: stored_levels_settled everywhere (the excursion after the write), two unsettled hold trials
+at ff, 0 C, and the 1 and 0 hold margins at tt, 105 C, which differ by 94 mV (867 and 961 mV) where they
+should agree within one bisection step (7.8 mV); at 0 C they agree (742 and 742 mV). Removing trtol made
+0 C worse and did not change 105 C. The cause was not found.
+
+CPU time of one run (user seconds, `/usr/bin/time` around `signoff sim`, about 0.5 s of it signoff's own):
+hold_margin 1.6 s, stored_levels 2.5 s, write_disturb 1.1 s, write_margin 25 to 320 s (616 s for its ten
+runs, 320 s of them at fs, 0 C). The write-margin transient keeps its steps of up to 100 s, which puts
+ngspice's least step at 1 ns, just above what the wordline edge needs: the same deck with Gear stops on the
+edge at fs, 0 C and reads a margin of 0, so that bench was left on the trapezoidal rule.
