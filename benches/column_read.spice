@@ -2,7 +2,7 @@ puca critical column read: reference settling, wake, bounding data cases and a c
 .include benches/include/timing.spice
 
 * bench timing
-* the column runs a fast clock, so the write pulses are shorter and the fresh 1 weaker than at 10 MHz
+* a fast clock with the macro's write pulse
 .param tcyc = 20n
 .param thalf = {tcyc/2}
 * wordline delay behind the clock, standing in for the decoder and driver
@@ -69,22 +69,22 @@ xbcode4 code4_in 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_2
 
 * write wordlines: even rows, odd rows, row 7, row 8
 vwwle wwle 0 pwl(0 {vneg}
-+ {tw(0)} {vneg} {tw(0)+tedge} {vdd} {tw(0)+thalf} {vdd} {tw(0)+thalf+tedge} {vneg}
-+ {tw(6)} {vneg} {tw(6)+tedge} {vdd} {tw(6)+thalf} {vdd} {tw(6)+thalf+tedge} {vneg})
++ {tw(0)} {vneg} {tw(0)+tedge} {vdd} {tw(0)+twpulse} {vdd} {tw(0)+twpulse+tedge} {vneg}
++ {tw(6)} {vneg} {tw(6)+tedge} {vdd} {tw(6)+twpulse} {vdd} {tw(6)+twpulse+tedge} {vneg})
 vwwlo wwlo 0 pwl(0 {vneg}
-+ {tw(0)} {vneg} {tw(0)+tedge} {vdd} {tw(0)+thalf} {vdd} {tw(0)+thalf+tedge} {vneg}
-+ {tw(6)} {vneg} {tw(6)+tedge} {vdd} {tw(6)+thalf} {vdd} {tw(6)+thalf+tedge} {vneg}
-+ {tw(7)} {vneg} {tw(7)+tedge} {vdd} {tw(7)+thalf} {vdd} {tw(7)+thalf+tedge} {vneg})
++ {tw(0)} {vneg} {tw(0)+tedge} {vdd} {tw(0)+twpulse} {vdd} {tw(0)+twpulse+tedge} {vneg}
++ {tw(6)} {vneg} {tw(6)+tedge} {vdd} {tw(6)+twpulse} {vdd} {tw(6)+twpulse+tedge} {vneg}
++ {tw(7)} {vneg} {tw(7)+tedge} {vdd} {tw(7)+twpulse} {vdd} {tw(7)+twpulse+tedge} {vneg})
 vwwl7 wwl7s 0 pwl(0 {vneg}
-+ {tw(0)} {vneg} {tw(0)+tedge} {vdd} {tw(0)+thalf} {vdd} {tw(0)+thalf+tedge} {vneg}
-+ {tw(1)} {vneg} {tw(1)+tedge} {vdd} {tw(1)+thalf} {vdd} {tw(1)+thalf+tedge} {vneg}
-+ {tw(3)} {vneg} {tw(3)+tedge} {vdd} {tw(3)+thalf} {vdd} {tw(3)+thalf+tedge} {vneg}
-+ {tw(6)} {vneg} {tw(6)+tedge} {vdd} {tw(6)+thalf} {vdd} {tw(6)+thalf+tedge} {vneg}
-+ {tw(7)} {vneg} {tw(7)+tedge} {vdd} {tw(7)+thalf} {vdd} {tw(7)+thalf+tedge} {vneg})
++ {tw(0)} {vneg} {tw(0)+tedge} {vdd} {tw(0)+twpulse} {vdd} {tw(0)+twpulse+tedge} {vneg}
++ {tw(1)} {vneg} {tw(1)+tedge} {vdd} {tw(1)+twpulse} {vdd} {tw(1)+twpulse+tedge} {vneg}
++ {tw(3)} {vneg} {tw(3)+tedge} {vdd} {tw(3)+twpulse} {vdd} {tw(3)+twpulse+tedge} {vneg}
++ {tw(6)} {vneg} {tw(6)+tedge} {vdd} {tw(6)+twpulse} {vdd} {tw(6)+twpulse+tedge} {vneg}
++ {tw(7)} {vneg} {tw(7)+tedge} {vdd} {tw(7)+twpulse} {vdd} {tw(7)+twpulse+tedge} {vneg})
 vwwl8 wwl8s 0 pwl(0 {vneg}
-+ {tw(0)} {vneg} {tw(0)+tedge} {vdd} {tw(0)+thalf} {vdd} {tw(0)+thalf+tedge} {vneg}
-+ {tw(1)} {vneg} {tw(1)+tedge} {vdd} {tw(1)+thalf} {vdd} {tw(1)+thalf+tedge} {vneg}
-+ {tw(6)} {vneg} {tw(6)+tedge} {vdd} {tw(6)+thalf} {vdd} {tw(6)+thalf+tedge} {vneg})
++ {tw(0)} {vneg} {tw(0)+tedge} {vdd} {tw(0)+twpulse} {vdd} {tw(0)+twpulse+tedge} {vneg}
++ {tw(1)} {vneg} {tw(1)+tedge} {vdd} {tw(1)+twpulse} {vdd} {tw(1)+twpulse+tedge} {vneg}
++ {tw(6)} {vneg} {tw(6)+tedge} {vdd} {tw(6)+twpulse} {vdd} {tw(6)+twpulse+tedge} {vneg})
 rwwl0 wwle wwl0 300
 rwwl1 wwlo wwl1 300
 rwwl2 wwle wwl2 300
@@ -104,53 +104,104 @@ rwwl15 wwlo wwl15 300
 
 * write data, at VSS outside write cycles
 vwbl wbl_in 0 pwl(0 0
-+ {tb(0)} 0 {tb(0)+tedge} {vdd} {tw(0)+thalf+trel} {vdd} {tw(0)+thalf+trel+tedge} 0
-+ {tb(3)} 0 {tb(3)+tedge} {vdd} {tw(3)+thalf+trel} {vdd} {tw(3)+thalf+trel+tedge} 0
-+ {tb(7)} 0 {tb(7)+tedge} {vdd} {tw(7)+thalf+trel} {vdd} {tw(7)+thalf+trel+tedge} 0)
++ {tb(0)} 0 {tb(0)+tedge} {vdd} {tw(0)+twpulse+trel} {vdd} {tw(0)+twpulse+trel+tedge} 0
++ {tb(3)} 0 {tb(3)+tedge} {vdd} {tw(3)+twpulse+trel} {vdd} {tw(3)+twpulse+trel+tedge} 0
++ {tb(7)} 0 {tb(7)+tedge} {vdd} {tw(7)+twpulse+trel} {vdd} {tw(7)+twpulse+trel+tedge} 0)
 vwblb wblb_in 0 pwl(0 0
-+ {tb(1)} 0 {tb(1)+tedge} {vdd} {tw(1)+thalf+trel} {vdd} {tw(1)+thalf+trel+tedge} 0
-+ {tb(6)} 0 {tb(6)+tedge} {vdd} {tw(6)+thalf+trel} {vdd} {tw(6)+thalf+trel+tedge} 0)
++ {tb(1)} 0 {tb(1)+tedge} {vdd} {tw(1)+twpulse+trel} {vdd} {tw(1)+twpulse+trel+tedge} 0
++ {tb(6)} 0 {tb(6)+tedge} {vdd} {tw(6)+twpulse+trel} {vdd} {tw(6)+twpulse+trel+tedge} 0)
 xbwbl wbl_in 0 0 vdd vdd wbl sky130_fd_sc_hd__buf_2
 xbwblb wblb_in 0 0 vdd vdd wblb sky130_fd_sc_hd__buf_2
 
-* read wordlines, row r read in cycle 7 + r, row 0 in cycle 23
-vrwl0 rwl0s 0 pulse({vneg} {vdd} {tw(23)} {tedge} {tedge} {thalf-tedge} 1)
-vrwl1 rwl1s 0 pulse({vneg} {vdd} {tw(8)} {tedge} {tedge} {thalf-tedge} 1)
-vrwl2 rwl2s 0 pulse({vneg} {vdd} {tw(9)} {tedge} {tedge} {thalf-tedge} 1)
-vrwl3 rwl3s 0 pulse({vneg} {vdd} {tw(10)} {tedge} {tedge} {thalf-tedge} 1)
-vrwl4 rwl4s 0 pulse({vneg} {vdd} {tw(11)} {tedge} {tedge} {thalf-tedge} 1)
-vrwl5 rwl5s 0 pulse({vneg} {vdd} {tw(12)} {tedge} {tedge} {thalf-tedge} 1)
-vrwl6 rwl6s 0 pulse({vneg} {vdd} {tw(13)} {tedge} {tedge} {thalf-tedge} 1)
-vrwl7 rwl7s 0 pwl(0 {vneg}
-+ {tw(4)} {vneg} {tw(4)+tedge} {vdd} {tw(4)+thalf} {vdd} {tw(4)+thalf+tedge} {vneg}
-+ {tw(14)} {vneg} {tw(14)+tedge} {vdd} {tw(14)+thalf} {vdd} {tw(14)+thalf+tedge} {vneg})
-vrwl8 rwl8s 0 pwl(0 {vneg}
-+ {tw(2)} {vneg} {tw(2)+tedge} {vdd} {tw(2)+thalf} {vdd} {tw(2)+thalf+tedge} {vneg}
-+ {tw(5)} {vneg} {tw(5)+tedge} {vdd} {tw(5)+thalf} {vdd} {tw(5)+thalf+tedge} {vneg}
-+ {tw(15)} {vneg} {tw(15)+tedge} {vdd} {tw(15)+thalf} {vdd} {tw(15)+thalf+tedge} {vneg})
-vrwl9 rwl9s 0 pulse({vneg} {vdd} {tw(16)} {tedge} {tedge} {thalf-tedge} 1)
-vrwl10 rwl10s 0 pulse({vneg} {vdd} {tw(17)} {tedge} {tedge} {thalf-tedge} 1)
-vrwl11 rwl11s 0 pulse({vneg} {vdd} {tw(18)} {tedge} {tedge} {thalf-tedge} 1)
-vrwl12 rwl12s 0 pulse({vneg} {vdd} {tw(19)} {tedge} {tedge} {thalf-tedge} 1)
-vrwl13 rwl13s 0 pulse({vneg} {vdd} {tw(20)} {tedge} {tedge} {thalf-tedge} 1)
-vrwl14 rwl14s 0 pulse({vneg} {vdd} {tw(21)} {tedge} {tedge} {thalf-tedge} 1)
-vrwl15 rwl15s 0 pulse({vneg} {vdd} {tw(22)} {tedge} {tedge} {thalf-tedge} 1)
-rrwl0 rwl0s rwl0 300
-rrwl1 rwl1s rwl1 300
-rrwl2 rwl2s rwl2 300
-rrwl3 rwl3s rwl3 300
-rrwl4 rwl4s rwl4 300
-rrwl5 rwl5s rwl5 300
-rrwl6 rwl6s rwl6 300
-rrwl7 rwl7s rwl7 300
-rrwl8 rwl8s rwl8 300
-rrwl9 rwl9s rwl9 300
-rrwl10 rwl10s rwl10 300
-rrwl11 rwl11s rwl11 300
-rrwl12 rwl12s rwl12 300
-rrwl13 rwl13s rwl13 300
-rrwl14 rwl14s rwl14 300
-rrwl15 rwl15s rwl15 300
+* read wordline selects, active low, row r read in cycle 7 + r, row 0 in cycle 23
+vrwl0 rwl0s 0 pulse({vdd} 0 {tw(23)} {tedge} {tedge} {thalf-tedge} 1)
+vrwl1 rwl1s 0 pulse({vdd} 0 {tw(8)} {tedge} {tedge} {thalf-tedge} 1)
+vrwl2 rwl2s 0 pulse({vdd} 0 {tw(9)} {tedge} {tedge} {thalf-tedge} 1)
+vrwl3 rwl3s 0 pulse({vdd} 0 {tw(10)} {tedge} {tedge} {thalf-tedge} 1)
+vrwl4 rwl4s 0 pulse({vdd} 0 {tw(11)} {tedge} {tedge} {thalf-tedge} 1)
+vrwl5 rwl5s 0 pulse({vdd} 0 {tw(12)} {tedge} {tedge} {thalf-tedge} 1)
+vrwl6 rwl6s 0 pulse({vdd} 0 {tw(13)} {tedge} {tedge} {thalf-tedge} 1)
+vrwl7 rwl7s 0 pwl(0 {vdd}
++ {tw(4)} {vdd} {tw(4)+tedge} 0 {tw(4)+thalf} 0 {tw(4)+thalf+tedge} {vdd}
++ {tw(14)} {vdd} {tw(14)+tedge} 0 {tw(14)+thalf} 0 {tw(14)+thalf+tedge} {vdd})
+vrwl8 rwl8s 0 pwl(0 {vdd}
++ {tw(2)} {vdd} {tw(2)+tedge} 0 {tw(2)+thalf} 0 {tw(2)+thalf+tedge} {vdd}
++ {tw(5)} {vdd} {tw(5)+tedge} 0 {tw(5)+thalf} 0 {tw(5)+thalf+tedge} {vdd}
++ {tw(15)} {vdd} {tw(15)+tedge} 0 {tw(15)+thalf} 0 {tw(15)+thalf+tedge} {vdd})
+vrwl9 rwl9s 0 pulse({vdd} 0 {tw(16)} {tedge} {tedge} {thalf-tedge} 1)
+vrwl10 rwl10s 0 pulse({vdd} 0 {tw(17)} {tedge} {tedge} {thalf-tedge} 1)
+vrwl11 rwl11s 0 pulse({vdd} 0 {tw(18)} {tedge} {tedge} {thalf-tedge} 1)
+vrwl12 rwl12s 0 pulse({vdd} 0 {tw(19)} {tedge} {tedge} {thalf-tedge} 1)
+vrwl13 rwl13s 0 pulse({vdd} 0 {tw(20)} {tedge} {tedge} {thalf-tedge} 1)
+vrwl14 rwl14s 0 pulse({vdd} 0 {tw(21)} {tedge} {tedge} {thalf-tedge} 1)
+vrwl15 rwl15s 0 pulse({vdd} 0 {tw(22)} {tedge} {tedge} {thalf-tedge} 1)
+
+* wordline drivers of the macro, each row loaded with its wire and the read-port gates
+* of the 15 other columns
+xbrwl0 rwl0s 0 0 vdd vdd rwl0b sky130_fd_sc_hd__buf_2
+xdrv0 vdd 0 vneg rwl0b rwl0 puca_wldrv
+crwl0 rwl0 0 30f
+xgate0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
+xbrwl1 rwl1s 0 0 vdd vdd rwl1b sky130_fd_sc_hd__buf_2
+xdrv1 vdd 0 vneg rwl1b rwl1 puca_wldrv
+crwl1 rwl1 0 30f
+xgate1 0 rwl1 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
+xbrwl2 rwl2s 0 0 vdd vdd rwl2b sky130_fd_sc_hd__buf_2
+xdrv2 vdd 0 vneg rwl2b rwl2 puca_wldrv
+crwl2 rwl2 0 30f
+xgate2 0 rwl2 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
+xbrwl3 rwl3s 0 0 vdd vdd rwl3b sky130_fd_sc_hd__buf_2
+xdrv3 vdd 0 vneg rwl3b rwl3 puca_wldrv
+crwl3 rwl3 0 30f
+xgate3 0 rwl3 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
+xbrwl4 rwl4s 0 0 vdd vdd rwl4b sky130_fd_sc_hd__buf_2
+xdrv4 vdd 0 vneg rwl4b rwl4 puca_wldrv
+crwl4 rwl4 0 30f
+xgate4 0 rwl4 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
+xbrwl5 rwl5s 0 0 vdd vdd rwl5b sky130_fd_sc_hd__buf_2
+xdrv5 vdd 0 vneg rwl5b rwl5 puca_wldrv
+crwl5 rwl5 0 30f
+xgate5 0 rwl5 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
+xbrwl6 rwl6s 0 0 vdd vdd rwl6b sky130_fd_sc_hd__buf_2
+xdrv6 vdd 0 vneg rwl6b rwl6 puca_wldrv
+crwl6 rwl6 0 30f
+xgate6 0 rwl6 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
+xbrwl7 rwl7s 0 0 vdd vdd rwl7b sky130_fd_sc_hd__buf_2
+xdrv7 vdd 0 vneg rwl7b rwl7 puca_wldrv
+crwl7 rwl7 0 30f
+xgate7 0 rwl7 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
+xbrwl8 rwl8s 0 0 vdd vdd rwl8b sky130_fd_sc_hd__buf_2
+xdrv8 vdd 0 vneg rwl8b rwl8 puca_wldrv
+crwl8 rwl8 0 30f
+xgate8 0 rwl8 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
+xbrwl9 rwl9s 0 0 vdd vdd rwl9b sky130_fd_sc_hd__buf_2
+xdrv9 vdd 0 vneg rwl9b rwl9 puca_wldrv
+crwl9 rwl9 0 30f
+xgate9 0 rwl9 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
+xbrwl10 rwl10s 0 0 vdd vdd rwl10b sky130_fd_sc_hd__buf_2
+xdrv10 vdd 0 vneg rwl10b rwl10 puca_wldrv
+crwl10 rwl10 0 30f
+xgate10 0 rwl10 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
+xbrwl11 rwl11s 0 0 vdd vdd rwl11b sky130_fd_sc_hd__buf_2
+xdrv11 vdd 0 vneg rwl11b rwl11 puca_wldrv
+crwl11 rwl11 0 30f
+xgate11 0 rwl11 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
+xbrwl12 rwl12s 0 0 vdd vdd rwl12b sky130_fd_sc_hd__buf_2
+xdrv12 vdd 0 vneg rwl12b rwl12 puca_wldrv
+crwl12 rwl12 0 30f
+xgate12 0 rwl12 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
+xbrwl13 rwl13s 0 0 vdd vdd rwl13b sky130_fd_sc_hd__buf_2
+xdrv13 vdd 0 vneg rwl13b rwl13 puca_wldrv
+crwl13 rwl13 0 30f
+xgate13 0 rwl13 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
+xbrwl14 rwl14s 0 0 vdd vdd rwl14b sky130_fd_sc_hd__buf_2
+xdrv14 vdd 0 vneg rwl14b rwl14 puca_wldrv
+crwl14 rwl14 0 30f
+xgate14 0 rwl14 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
+xbrwl15 rwl15s 0 0 vdd vdd rwl15b sky130_fd_sc_hd__buf_2
+xdrv15 vdd 0 vneg rwl15b rwl15 puca_wldrv
+crwl15 rwl15 0 30f
+xgate15 0 rwl15 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
 
 * column
 xc0 wwl0 rwl0 wbl wblb rbl vdd 0 puca_bitcell
@@ -176,6 +227,24 @@ crbl rbl 0 20f
 xsense vdd 0 rbl vref sae pre_b clamp q puca_sense
 xref vdd_ref 0 stren code0 code1 code2 code3 code4 vref puca_ref
 xbq q 0 0 vdd vdd q_load sky130_fd_sc_hd__buf_1
+
+* the 15 other latches of the macro on vref, strobed with this one, their bitlines precharged
+xload1 vdd 0 rbl_other vref sae pre_b clamp q_other1 puca_sense
+xload2 vdd 0 rbl_other vref sae pre_b clamp q_other2 puca_sense
+xload3 vdd 0 rbl_other vref sae pre_b clamp q_other3 puca_sense
+xload4 vdd 0 rbl_other vref sae pre_b clamp q_other4 puca_sense
+xload5 vdd 0 rbl_other vref sae pre_b clamp q_other5 puca_sense
+xload6 vdd 0 rbl_other vref sae pre_b clamp q_other6 puca_sense
+xload7 vdd 0 rbl_other vref sae pre_b clamp q_other7 puca_sense
+xload8 vdd 0 rbl_other vref sae pre_b clamp q_other8 puca_sense
+xload9 vdd 0 rbl_other vref sae pre_b clamp q_other9 puca_sense
+xload10 vdd 0 rbl_other vref sae pre_b clamp q_other10 puca_sense
+xload11 vdd 0 rbl_other vref sae pre_b clamp q_other11 puca_sense
+xload12 vdd 0 rbl_other vref sae pre_b clamp q_other12 puca_sense
+xload13 vdd 0 rbl_other vref sae pre_b clamp q_other13 puca_sense
+xload14 vdd 0 rbl_other vref sae pre_b clamp q_other14 puca_sense
+xload15 vdd 0 rbl_other vref sae pre_b clamp q_other15 puca_sense
+crbl_other rbl_other 0 750f
 
 .nodeset v(xsense.qs)=0 v(xsense.qr)={vdd}
 .tran 5n {tstop}

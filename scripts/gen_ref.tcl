@@ -1,18 +1,20 @@
 #!/usr/bin/env tclsh
-# Writes xschem/puca_ref.sch: a string of 80 equal res_high_po units, 32 taps at
-# vdd * (48 + code) / 80, a binary tree of pmos pass switches and the vref decap.
+# Writes xschem/puca_ref.sch: a string of equal res_high_po units, 32 taps at
+# vdd * (res_bottom + code) / (res_bottom + taps - 1 + res_top), a binary tree of
+# transmission gates and the vref decap.
 # Change sizes here and run it again rather than editing the output.
 
 set out [file join [file dirname [info script]] .. xschem puca_ref.sch]
 
 # sizes
 set res_w 1
-set res_l 2.9
-set res_bottom 48
+set res_l 8.5
+set res_bottom 4
 set res_top 1
 set taps 32
 set levels 5
-set switch_w 2
+set switch_pw 2
+set switch_nw 1
 set enable_w 4
 set cap_side 20
 set caps 3
@@ -82,8 +84,12 @@ foreach {kind net} {iopin VDD iopin VSS ipin STREN ipin CODE0 ipin CODE1 ipin CO
 
 # string, from vdd down to the enable switch
 note 0 -160 "string" 0.3
-note 0 -120 "80 equal units, so every tap is an exact fraction of vdd"
+set units [expr {$res_bottom + $taps + $res_top - 1}]
+note 0 -120 "$units equal units, so every tap is an exact fraction of vdd"
 set nodes [list VDD]
+for {set i 1} {$i < $res_top} {incr i} {
+    lappend nodes U$i
+}
 for {set i [expr {$taps - 1}]} {$i >= 0} {incr i -1} {
     lappend nodes T$i
 }
@@ -110,35 +116,43 @@ for {set bit 0} {$bit < $levels} {incr bit} {
     mos n MN[expr {$bit + 2}] 1100 $y CB$bit CODE$bit VSS VSS 0.42
 }
 
-# selector tree, one pmos pair per node and level; code bit 0 picks between adjacent taps
+# selector tree, one transmission gate per input, node and level; code bit 0 picks between
+# adjacent taps
 note 1400 -160 "selector" 0.3
-note 1400 -120 "pmos pass switches, because every tap lies above 0.6 vdd. wide for the settling time at the lowest tap"
+note 1400 -120 "transmission gates, because the taps run from 0.11 to 0.97 vdd and neither device alone passes the middle at ss, 0 c"
 set inputs {}
 for {set i 0} {$i < $taps} {incr i} {
     lappend inputs T$i
 }
 set switch 5
+set nswitch 7
 for {set bit 0} {$bit < $levels} {incr bit} {
     set outputs {}
     set pairs [expr {[llength $inputs] / 2}]
     for {set k 0} {$k < $pairs} {incr k} {
         set node [expr {$bit == $levels - 1 ? "VREF" : "S[expr {$bit + 1}]_$k"}]
         lappend outputs $node
-        set x [expr {1400 + 300 * $bit}]
-        set y [expr {200 * $k}]
+        set x [expr {1400 + 600 * $bit}]
+        set y [expr {400 * $k}]
+        set even [lindex $inputs [expr {2 * $k}]]
+        set odd [lindex $inputs [expr {2 * $k + 1}]]
         incr switch
-        mos p MP$switch $x $y $node CODE$bit [lindex $inputs [expr {2 * $k}]] VDD $switch_w
+        mos p MP$switch $x $y $node CODE$bit $even VDD $switch_pw
+        mos n MN$nswitch [expr {$x + 250}] $y $node CB$bit $even VSS $switch_nw
+        incr nswitch
         incr switch
-        mos p MP$switch $x [expr {$y + 100}] $node CB$bit [lindex $inputs [expr {2 * $k + 1}]] VDD $switch_w
+        mos p MP$switch $x [expr {$y + 200}] $node CB$bit $odd VDD $switch_pw
+        mos n MN$nswitch [expr {$x + 250}] [expr {$y + 200}] $node CODE$bit $odd VSS $switch_nw
+        incr nswitch
     }
     set inputs $outputs
 }
 
 # decap
-note 3000 -160 "decap" 0.3
-note 3000 -120 "holds vref against the kickback of the 16 latches"
+note 4400 -160 "decap" 0.3
+note 4400 -120 "holds vref against the kickback of the 16 latches"
 for {set i 0} {$i < $caps} {incr i} {
-    set x [expr {3000 + 150 * $i}]
+    set x [expr {4400 + 150 * $i}]
     emit "C {sky130_fd_pr/cap_mim_m3_1.sym} $x 0 0 0 {name=C[expr {$i + 1}] model=cap_mim_m3_1 W=$cap_side L=$cap_side MF=1 spiceprefix=X}"
     pin $x -30 VREF
     pin $x 30 VSS

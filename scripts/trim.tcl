@@ -35,7 +35,7 @@ proc read_timing {path} {
             }
         }
     }
-    foreach name {tedge tsae twpulse twdata code_nom} {
+    foreach name {tedge tsae twpulse twdata twake code_nom} {
         if {![dict exists $values $name]} {
             fail "no .param $name in $path"
         }
@@ -47,20 +47,24 @@ set tedge [dict get $timing tedge]
 set tsae [dict get $timing tsae]
 set twpulse [dict get $timing twpulse]
 set twdata [dict get $timing twdata]
+set twake [dict get $timing twake]
+set code_nom [dict get $timing code_nom]
 
 # bench timing in ns
 # the wordline trails the clock by tdec and the write data is held trel past the wordline fall
 set tdec 0.5
 set trel 0.5
-set read_high 6.0
-set read_low 4.0
-set write_high [expr {$tdec + $twpulse + $trel + 4.0}]
-set write_low 5.0
+set read_high 5.5
+set read_low 2.5
+set write_high [expr {$tdec + $twpulse + $trel + 1.0}]
+set write_low 2.0
 set tstart 2.0
 set rows 16
 set codes 32
+# taps of the reference at vdd * (4 + code) / 36
+set step_fraction [expr {1.0 / 36}]
 
-# trim and end conditions
+# trim, end and retention conditions
 set trim_temp 25
 set trim_vdd 1.7
 set ends {
@@ -69,87 +73,187 @@ set ends {
     {1.78 0}
     {1.78 105}
 }
+set retention_ends {
+    {hot 1.78 105}
+    {cold 1.62 0}
+}
+set sleep_time 1e4
 
-proc ns {value} {
-    return [format %.6gn $value]
+proc seconds {value} {
+    return [format %.15g $value]
 }
 
-# pwl between two levels, high over each {start stop} interval
+# intervals in ns from a plan, moved to seconds after offset (s)
+proc in_seconds {intervals {offset 0}} {
+    set moved {}
+    foreach interval $intervals {
+        lassign $interval start stop
+        lappend moved [list [expr {$offset + $start * 1e-9}] [expr {$offset + $stop * 1e-9}]]
+    }
+    return $moved
+}
+
+# pwl between two levels, high over each {start stop} interval in seconds
 proc pwl {low high intervals} {
     global tedge
+    set edge [expr {$tedge * 1e-9}]
     set points [list 0 $low]
     foreach interval $intervals {
         lassign $interval start stop
-        lappend points [ns $start] $low [ns [expr {$start + $tedge}]] $high
-        lappend points [ns $stop] $high [ns [expr {$stop + $tedge}]] $low
+        lappend points [seconds $start] $low [seconds [expr {$start + $edge}]] $high
+        lappend points [seconds $stop] $high [seconds [expr {$stop + $edge}]] $low
     }
     return "pwl([join $points])"
 }
 
-# cycle list: write zeros, read every row, write ones, read every row
-set cycles {}
-foreach data {0 1} {
-    lappend cycles [list write $data]
+# source intervals of a plain run
+proc sources {plan} {
+    global rows
+    set signals [dict create clamp {} stren_off {}]
+    foreach name {precharge_off strobe wbl wblb} {
+        dict set signals $name [in_seconds [dict get $plan $name]]
+    }
     for {set row 0} {$row < $rows} {incr row} {
-        lappend cycles [list read $row $data]
+        dict set signals wwl$row [in_seconds [dict get $plan wwl$row]]
+        dict set signals rwl$row [in_seconds [dict get $plan rwl$row]]
     }
+    return $signals
 }
 
-set precharge_off {}
-set strobe {}
-set write_wordline {}
-set wbl {}
-set wblb {}
-for {set row 0} {$row < $rows} {incr row} {
-    set read_wordline($row) {}
+# source intervals of a retention run: writes, sleep from start to wake, reads after offset
+proc sleep_sources {write_plan start wake read_plan offset} {
+    global rows
+    set signals [dict create clamp [list [list $start $wake]] stren_off [list [list $start $wake]]]
+    dict set signals precharge_off [concat [in_seconds [dict get $write_plan precharge_off]] \
+        [list [list $start $wake]] [in_seconds [dict get $read_plan precharge_off] $offset]]
+    dict set signals strobe [in_seconds [dict get $read_plan strobe] $offset]
+    foreach name {wbl wblb} {
+        dict set signals $name [in_seconds [dict get $write_plan $name]]
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        dict set signals wwl$row [in_seconds [dict get $write_plan wwl$row]]
+        dict set signals rwl$row [in_seconds [dict get $read_plan rwl$row] $offset]
+    }
+    return $signals
 }
-set reads {}
-set time $tstart
-foreach cycle $cycles {
-    lassign $cycle kind arg data
-    if {$kind eq "write"} {
+
+# Turns a list of cycles into source intervals and a list of reads. A cycle is
+# {write ROWS DATA} or {read ROW DATA}. Times start at start (ns).
+proc sequence {cycles start} {
+    global tdec trel twpulse twdata tsae read_high read_low write_high write_low rows
+    set plan [dict create precharge_off {} strobe {} wbl {} wblb {} reads {}]
+    for {set row 0} {$row < $rows} {incr row} {
+        dict set plan wwl$row {}
+        dict set plan rwl$row {}
+    }
+    set time $start
+    foreach cycle $cycles {
+        lassign $cycle kind target data
         set open [expr {$time + $tdec}]
-        set close [expr {$open + $twpulse}]
-        lappend write_wordline [list $open $close]
-        # both bitlines low while the wordline opens, so X2 drains before the data arrives
-        set release [expr {$close + $trel}]
-        if {$arg} {
-            lappend wbl [list [expr {$open + $twdata}] $release]
+        if {$kind eq "write"} {
+            set close [expr {$open + $twpulse}]
+            foreach row $target {
+                dict lappend plan wwl$row [list $open $close]
+            }
+            # both bitlines low while the wordline opens, so X2 drains before the data arrives
+            set release [expr {$close + $trel}]
+            dict lappend plan [expr {$data ? "wbl" : "wblb"}] [list [expr {$open + $twdata}] $release]
+            dict lappend plan precharge_off [list $open [expr {$time + $write_high}]]
+            set time [expr {$time + $write_high + $write_low}]
         } else {
-            lappend wblb [list [expr {$open + $twdata}] $release]
+            # precharge releases with the wordline and the wordline falls with the clock, which
+            # saves two edges a cycle and takes nothing from the discharge before the strobe
+            set close [expr {$time + $read_high}]
+            dict lappend plan rwl$target [list $open $close]
+            dict lappend plan precharge_off [list $open $close]
+            dict lappend plan strobe [list [expr {$time + $tsae}] $close]
+            set period [expr {$read_high + $read_low}]
+            dict lappend plan reads [list $target $data [expr {$time + $tsae}] [expr {$time + $period - 0.5}]]
+            set time [expr {$time + $period}]
         }
-        lappend precharge_off [list $open [expr {$time + $write_high}]]
-        set time [expr {$time + $write_high + $write_low}]
-    } else {
-        # precharge releases with the wordline and the wordline falls with the clock, which
-        # saves two edges a cycle and takes nothing from the discharge before the strobe
-        set open [expr {$time + $tdec}]
-        set close [expr {$time + $read_high}]
-        lappend read_wordline($arg) [list $open $close]
-        lappend precharge_off [list $open $close]
-        lappend strobe [list [expr {$time + $tsae}] $close]
-        set period [expr {$read_high + $read_low}]
-        lappend reads [list $arg $data [expr {$time + $tsae}] [expr {$time + $period - 0.5}]]
-        set time [expr {$time + $period}]
     }
+    dict set plan stop $time
+    return $plan
 }
-set tstop [expr {$time + 1.0}]
 
-proc column_netlist {} {
-    global rows precharge_off strobe write_wordline wbl wblb read_wordline
+# the two patterns of the production trim
+proc sweep_cycles {} {
+    global rows
+    set all {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend all $row
+    }
+    set cycles {}
+    foreach data {0 1} {
+        lappend cycles [list write $all $data]
+        for {set row 0} {$row < $rows} {incr row} {
+            lappend cycles [list read $row $data]
+        }
+    }
+    return $cycles
+}
+
+# Bounding backgrounds: a row read as a 0 under fifteen 1s right after a 1 in the row above,
+# then as a fresh 1 under fifteen 0s, written over a 0 in the cycle before. Without mismatch
+# the rows differ only in their place on the bitline, so the ends and the middle are read.
+set bounding_rows {0 7 8 15}
+proc bounding_cycles {} {
+    global rows bounding_rows
+    set all {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend all $row
+    }
+    set cycles [list [list write $all 1]]
+    foreach row $bounding_rows {
+        set above [expr {($row + $rows - 1) % $rows}]
+        lappend cycles [list write $row 0] [list read $above 1] [list read $row 0] [list write $row 1]
+    }
+    lappend cycles [list write $all 0]
+    foreach row $bounding_rows {
+        lappend cycles [list write $row 1] [list read $row 1] [list write $row 0]
+    }
+    return $cycles
+}
+
+# alternating rows, then every row read after the sleep
+proc retention_cycles {} {
+    global rows
+    set even {}
+    set odd {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend [expr {$row % 2 ? "odd" : "even"}] $row
+    }
+    return [list [list write $even 1] [list write $odd 0]]
+}
+
+proc retention_reads {} {
+    global rows
+    set cycles {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend cycles [list read $row [expr {$row % 2 ? 0 : 1}]]
+    }
+    return $cycles
+}
+
+# column, read path and bench sources from a dict of intervals
+proc column_netlist {signals} {
+    global rows
     set lines {}
     lappend lines "vdd vdd 0 {vdd}"
+    lappend lines "vneg vneg 0 {vneg}"
     lappend lines ""
+
     lappend lines "* control inputs"
-    lappend lines "vpre pre_in 0 [pwl 0 {{vdd}} $precharge_off]"
-    lappend lines "vsae sae_in 0 [pwl 0 {{vdd}} $strobe]"
-    lappend lines "vclamp clamp_in 0 0"
-    lappend lines "vstren stren_in 0 {vdd}"
+    lappend lines "vpre pre_in 0 [pwl 0 {{vdd}} [dict get $signals precharge_off]]"
+    lappend lines "vsae sae_in 0 [pwl 0 {{vdd}} [dict get $signals strobe]]"
+    lappend lines "vclamp clamp_in 0 [pwl 0 {{vdd}} [dict get $signals clamp]]"
+    lappend lines "vstren stren_in 0 [pwl {{vdd}} 0 [dict get $signals stren_off]]"
     lappend lines "xbpre pre_in 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_2"
     lappend lines "xbsae sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2"
     lappend lines "xbclamp clamp_in 0 0 vdd vdd clamp sky130_fd_sc_hd__buf_2"
     lappend lines "xbstren stren_in 0 0 vdd vdd stren sky130_fd_sc_hd__buf_2"
     lappend lines ""
+
     lappend lines "* code"
     for {set bit 0} {$bit < 5} {incr bit} {
         set weight [expr {1 << $bit}]
@@ -158,59 +262,70 @@ proc column_netlist {} {
         lappend lines "xbcode$bit code${bit}_in 0 0 vdd vdd code$bit sky130_fd_sc_hd__buf_2"
     }
     lappend lines ""
-    lappend lines "* write wordlines, all rows together"
-    lappend lines "vwwl wwl_drive 0 [pwl {{vneg}} {{vdd}} $write_wordline]"
+
+    lappend lines "* write wordlines"
     for {set row 0} {$row < $rows} {incr row} {
-        lappend lines "rwwl$row wwl_drive wwl$row 300"
+        lappend lines "vwwl$row wwl${row}_drive 0 [pwl {{vneg}} {{vdd}} [dict get $signals wwl$row]]"
+        lappend lines "rwwl$row wwl${row}_drive wwl$row 300"
     }
     lappend lines ""
+
     lappend lines "* write data"
-    lappend lines "vwbl wbl_in 0 [pwl 0 {{vdd}} $wbl]"
-    lappend lines "vwblb wblb_in 0 [pwl 0 {{vdd}} $wblb]"
+    lappend lines "vwbl wbl_in 0 [pwl 0 {{vdd}} [dict get $signals wbl]]"
+    lappend lines "vwblb wblb_in 0 [pwl 0 {{vdd}} [dict get $signals wblb]]"
     lappend lines "xbwbl wbl_in 0 0 vdd vdd wbl sky130_fd_sc_hd__buf_2"
     lappend lines "xbwblb wblb_in 0 0 vdd vdd wblb sky130_fd_sc_hd__buf_2"
     lappend lines ""
+
+    # active-low selects through the macro's wordline driver, each row loaded with its wire
+    # and the read-port gates of the 15 other columns
     lappend lines "* read wordlines"
     for {set row 0} {$row < $rows} {incr row} {
-        lappend lines "vrwl$row rwl${row}_drive 0 [pwl {{vneg}} {{vdd}} $read_wordline($row)]"
-        lappend lines "rrwl$row rwl${row}_drive rwl$row 300"
+        lappend lines "vrwl$row rwl${row}_in 0 [pwl {{vdd}} 0 [dict get $signals rwl$row]]"
+        lappend lines "xbrwl$row rwl${row}_in 0 0 vdd vdd rwl${row}_b sky130_fd_sc_hd__buf_2"
+        lappend lines "xdrv$row vdd 0 vneg rwl${row}_b rwl$row puca_wldrv"
+        lappend lines "crwl$row rwl$row 0 30f"
+        lappend lines "xgate$row 0 rwl$row 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0"
     }
     lappend lines ""
+
     lappend lines "* column"
-    set nodeset {}
     for {set row 0} {$row < $rows} {incr row} {
         lappend lines "xc$row wwl$row rwl$row wbl wblb rbl vdd 0 puca_bitcell"
-        lappend nodeset "v(xc$row.q)={vdd} v(xc$row.qb)=0"
     }
     lappend lines "crbl rbl 0 20f"
     lappend lines ""
+
     lappend lines "* read path"
     lappend lines "xsense vdd 0 rbl vref sae pre_b clamp q puca_sense"
     lappend lines "xref vdd 0 stren code0 code1 code2 code3 code4 vref puca_ref"
     lappend lines "xbq q 0 0 vdd vdd q_load sky130_fd_sc_hd__buf_1"
     lappend lines ""
-    # cells start at 1, so the zeros write flips every row
-    lappend lines ".nodeset v(xsense.qs)=0 v(xsense.qr)={vdd}"
-    foreach pair $nodeset {
-        lappend lines "+ $pair"
+    # the 15 other latches of the macro on vref, strobed with this one, their bitlines precharged
+    lappend lines "* other columns"
+    for {set column 1} {$column < 16} {incr column} {
+        lappend lines "xload$column vdd 0 rbl_other vref sae pre_b clamp q_other$column puca_sense"
     }
+    lappend lines "crbl_other rbl_other 0 750f"
+    lappend lines ""
+    lappend lines ".nodeset v(xsense.qs)=0 v(xsense.qr)={vdd}"
     return [join $lines \n]
 }
 
-# one line per read: code, read index, Q at the end of the cycle, RBL and VREF at the strobe
-proc read_commands {label} {
-    global reads tstop
+# one line per read: read index, Q at the end of the cycle, RBL and VREF at the strobe
+proc read_commands {label reads {offset 0}} {
     set lines {}
-    lappend lines "tran 1n [ns $tstop]"
     set index 0
     foreach read $reads {
         lassign $read row data strobe_time sample_time
+        set strobe_at [seconds [expr {$offset + $strobe_time * 1e-9}]]
+        set sample_at [seconds [expr {$offset + $sample_time * 1e-9}]]
         lappend lines "let q_end = -99"
         lappend lines "let rbl_strobe = -99"
         lappend lines "let vref_strobe = -99"
-        lappend lines "meas tran q_end find v(q) at=[ns $sample_time]"
-        lappend lines "meas tran rbl_strobe find v(rbl) at=[ns $strobe_time]"
-        lappend lines "meas tran vref_strobe find v(vref) at=[ns $strobe_time]"
+        lappend lines "meas tran q_end find v(q) at=$sample_at"
+        lappend lines "meas tran rbl_strobe find v(rbl) at=$strobe_at"
+        lappend lines "meas tran vref_strobe find v(vref) at=$strobe_at"
         lappend lines "echo \"read $label $index \$&q_end \$&rbl_strobe \$&vref_strobe\""
         incr index
     }
@@ -220,7 +335,7 @@ proc read_commands {label} {
     return [join $lines \n]
 }
 
-proc write_deck {path title temp vdd code control} {
+proc write_deck {path title temp vdd code body saves control {options {}}} {
     global header netlist
     set handle [open $path w]
     puts $handle $title
@@ -230,11 +345,11 @@ proc write_deck {path title temp vdd code control} {
     puts $handle ".include $netlist"
     puts $handle ".param code = $code"
     puts $handle ""
-    puts $handle [column_netlist]
+    puts $handle $body
     puts $handle ""
     # device bypass cuts the sweep time by a third and moves RBL at the strobe by about 1 mV
-    puts $handle ".option bypass=1"
-    puts $handle ".save v(q) v(rbl) v(vref) v(vdd)"
+    puts $handle ".option bypass=1 $options"
+    puts $handle ".save $saves"
     puts $handle ".control"
     puts $handle $control
     puts $handle ".endc"
@@ -292,12 +407,11 @@ proc collect {text label} {
     return $found
 }
 
-# errors over the expected reads, and the smallest RBL margin to VREF at the strobe in mV
-proc score {found vdd} {
-    global reads
+# errors over the expected reads, the margin list for trim_margin and the bitlines of the
+# weakest 1 and the weakest 0
+proc score {found reads vdd} {
     set errors 0
-    set margin ""
-    set vrefs {}
+    set samples {}
     set index 0
     foreach read $reads {
         lassign $read row data
@@ -310,17 +424,10 @@ proc score {found vdd} {
         if {($q > $vdd / 2) != $data} {
             incr errors
         }
-        set side [expr {$data ? $vref - $rbl : $rbl - $vref}]
-        if {$margin eq "" || $side < $margin} {
-            set margin $side
-        }
-        lappend vrefs $vref
+        lappend samples [list $data $rbl $vref]
         incr index
     }
-    if {$margin ne ""} {
-        set margin [expr {$margin * 1000}]
-    }
-    return [list $errors $margin $vrefs]
+    return [list $errors $samples]
 }
 
 cd $workdir
@@ -329,15 +436,19 @@ puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavi
 close $handle
 
 # sweep every code at 25 C and 1.7 V in one process, from a fresh operating point each time
+set plan [sequence [sweep_cycles] $tstart]
+set reads [dict get $plan reads]
+set tstop [expr {[dict get $plan stop] + 1.0}]
 set control {}
 for {set code 0} {$code < $codes} {incr code} {
-    lappend control "alterparam code = $code" "reset" [read_commands $code]
+    lappend control "alterparam code = $code" "reset" "tran 1n [seconds [expr {$tstop * 1e-9}]]" [read_commands $code $reads]
 }
 write_deck [file join $workdir sweep.spice] "puca critical column trim sweep" \
-    $trim_temp $trim_vdd 0 [join $control \n]
+    $trim_temp $trim_vdd 0 [column_netlist [sources $plan]] "v(q) v(rbl) v(vref) v(vdd)" [join $control \n]
 set text [run_deck sweep $trim_temp $trim_vdd]
 
 set table {}
+set levels {}
 for {set code 0} {$code < $codes} {incr code} {
     set found [collect $text $code]
     if {[dict size $found] != [llength $reads]} {
@@ -355,12 +466,14 @@ for {set code 0} {$code < $codes} {incr code} {
         incr index
     }
     lappend table "$code $pass(0) $pass(1)"
-    set sweep($code) $found
+    lassign [score $found $reads $trim_vdd] errors samples
+    lassign [weakest $samples] rbl_one rbl_zero vref
+    lappend levels [format "%2d %d %d  rbl_one %.3f  rbl_zero %.3f  vref %.3f" $code $pass(0) $pass(1) $rbl_one $rbl_zero $vref]
 }
 if {[catch {trim_window [join $table \n] $codes} window]} {
     fail "window: $window"
 }
-puts stderr "trim: code, zeros, ones\n[join $table \n]"
+puts stderr "trim: code, zeros, ones, weakest bitlines at the strobe (V)\n[join $levels \n]"
 
 puts "window_codes = [dict get $window window_codes]"
 puts "holes = [dict get $window holes]"
@@ -372,28 +485,95 @@ set trim [dict get $window code]
 puts "first = [dict get $window first]"
 puts "last = [dict get $window last]"
 puts "code = $trim"
-lassign [score $sweep($trim) $trim_vdd] errors margin vrefs
-puts "vref = [format %.4f [expr {[tcl::mathop::+ {*}$vrefs] / [llength $vrefs]}]]"
-puts "trim_margin = [format %.1f $margin]"
+puts "code_from_nominal = [expr {$trim - $code_nom}]"
 
-# read-back with the trim code at the ends of supply and temperature
+# read-back with the trim code at the ends of supply and temperature, bounding backgrounds
+set plan [sequence [bounding_cycles] $tstart]
+set reads [dict get $plan reads]
+set tstop [expr {[dict get $plan stop] + 1.0}]
 set total 0
 set worst ""
 foreach end $ends {
     lassign $end vdd temp
     set name "end_[string map {. v} $vdd]_${temp}c"
     write_deck [file join $workdir $name.spice] "puca critical column read-back at $vdd V, $temp C" \
-        $temp $vdd $trim [read_commands end]
+        $temp $vdd $trim [column_netlist [sources $plan]] "v(q) v(rbl) v(vref) v(vdd)" \
+        "tran 1n [seconds [expr {$tstop * 1e-9}]]\n[read_commands end $reads]"
     set text [run_deck $name $temp $vdd]
-    lassign [score [collect $text end] $vdd] errors margin
-    if {$margin eq ""} {
+    lassign [score [collect $text end] $reads $vdd] errors samples
+    if {![llength $samples]} {
         fail "$name.log holds no read"
     }
-    puts stderr "trim: $name errors $errors margin [format %.1f $margin] mV"
+    if {[catch {trim_margin $samples [expr {$vdd * $step_fraction}]} margin]} {
+        fail "$name.log: $margin"
+    }
+    lassign [weakest $samples] rbl_one rbl_zero vref
+    puts stderr [format "trim: %s errors %d margin %.2f steps, weakest 1 at %.3f V, weakest 0 at %.3f V, vref %.3f V" \
+        $name $errors $margin $rbl_one $rbl_zero $vref]
     incr total $errors
     if {$worst eq "" || $margin < $worst} {
         set worst $margin
     }
 }
 puts "ends_errors = $total"
-puts "ends_margin = [format %.1f $worst]"
+puts "trim_margin_codes = [format %.2f $worst]"
+
+# retention: alternating rows written, 1e4 s in sleep bias, wake, twake, every row read
+set write_plan [sequence [retention_cycles] $tstart]
+set sleep_start [expr {([dict get $write_plan stop] + 2.0) * 1e-9}]
+set wake [expr {$sleep_start + $sleep_time}]
+set read_plan [sequence [retention_reads] 0]
+set reads [dict get $read_plan reads]
+set read_offset [expr {$wake + $twake * 1e-9}]
+set tstop [expr {$read_offset + ([dict get $read_plan stop] + 1.0) * 1e-9}]
+set half [expr {$sleep_start + $sleep_time / 2}]
+set saves "v(q) v(rbl) v(vref) v(vdd)"
+set checks {}
+for {set row 0} {$row < $rows} {incr row} {
+    foreach node {q qb} {
+        append saves " v(xc$row.$node)"
+        lappend checks "meas tran mid find v(xc$row.$node) at=[seconds $half]" \
+            "meas tran late find v(xc$row.$node) at=[seconds $wake]" \
+            "meas tran top max v(xc$row.$node) from=[seconds $sleep_start] to=[seconds $wake]" \
+            "meas tran bottom min v(xc$row.$node) from=[seconds $sleep_start] to=[seconds $wake]" \
+            "echo \"settle $row $node \$&mid \$&late \$&top \$&bottom\""
+    }
+}
+set retention_errors 0
+set settle_worst 0
+foreach end $retention_ends {
+    lassign $end label vdd temp
+    set name "retention_$label"
+    # The sleep spans 1e4 s between edges of 0.1 ns. tmax is set, because its default is the
+    # print step (1 ns); the edges are kept by the breakpoints of the sources, which double
+    # precision still resolves to about 2 ps at 1e4 s.
+    write_deck [file join $workdir $name.spice] "puca critical column retention, $vdd V, $temp C" \
+        $temp $vdd $trim [column_netlist [sleep_sources $write_plan $sleep_start $wake $read_plan $read_offset]] \
+        $saves "tran 1n [seconds $tstop] 0 [seconds [expr {$sleep_time / 200}]]\n[join $checks \n]\n[read_commands end $reads $read_offset]" \
+        "gmin=1e-18"
+    set text [run_deck $name $temp $vdd]
+    lassign [score [collect $text end] $reads $vdd] errors samples
+    if {[llength $samples] != [llength $reads]} {
+        fail "$name.log holds [llength $samples] of [llength $reads] reads"
+    }
+    set lines [regexp -all -inline -line {^settle (\d+) (q|qb) (\S+) (\S+) (\S+) (\S+)$} $text]
+    if {[llength $lines] != 6 * 2 * $rows} {
+        fail "$name.log holds [expr {[llength $lines] / 6}] of [expr {2 * $rows}] stored levels"
+    }
+    set settle 0
+    foreach {line row node mid late top bottom} $lines {
+        foreach value [list $mid $late $top $bottom] {
+            if {![string is double -strict $value]} {
+                fail "$name.log: no stored level of row $row $node"
+            }
+        }
+        set change [expr {abs($late - $mid)}]
+        set outside [expr {max(0.0, $top - $vdd, -$bottom)}]
+        set settle [expr {max($settle, $change, $outside)}]
+    }
+    puts stderr [format "trim: %s errors %d, settle %.1f mV" $name $errors [expr {$settle * 1000}]]
+    incr retention_errors $errors
+    set settle_worst [expr {max($settle_worst, $settle)}]
+}
+puts "retention_errors = $retention_errors"
+puts "retention_settle_mv = [format %.2f [expr {$settle_worst * 1000}]]"

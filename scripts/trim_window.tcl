@@ -63,3 +63,53 @@ proc trim_window {text {codes 32}} {
     dict create passing [llength $passing] first $first last $last code $trim \
         window_codes $window holes $holes
 }
+
+# Each sample is {data rbl vref}: the bit written, and RBL and VREF at the strobe in volts.
+# Returns the smallest distance of VREF from the bitline on the failing side, in code steps:
+# VREF above RBL for a 1, below it for a 0. Both data values must be present.
+proc trim_margin {samples step} {
+    if {![string is double -strict $step] || $step <= 0} {
+        error "code step $step is not a positive voltage"
+    }
+    set worst ""
+    set seen {}
+    foreach sample $samples {
+        if {[llength $sample] != 3} {
+            error "unreadable margin sample: $sample"
+        }
+        lassign $sample data rbl vref
+        if {$data ni {0 1} || ![string is double -strict $rbl] || ![string is double -strict $vref]} {
+            error "unreadable margin sample: $sample"
+        }
+        dict set seen $data 1
+        set margin [expr {($data ? $vref - $rbl : $rbl - $vref) / $step}]
+        if {$worst eq "" || $margin < $worst} {
+            set worst $margin
+        }
+    }
+    if {[dict size $seen] != 2} {
+        error "margin needs reads of both a 1 and a 0"
+    }
+    return $worst
+}
+
+# highest bitline of a 1, lowest bitline of a 0 and the mean VREF over the samples
+proc weakest {samples} {
+    set one ""
+    set zero ""
+    set sum 0.0
+    foreach sample $samples {
+        lassign $sample data rbl vref
+        if {$data && ($one eq "" || $rbl > $one)} {
+            set one $rbl
+        }
+        if {!$data && ($zero eq "" || $rbl < $zero)} {
+            set zero $rbl
+        }
+        set sum [expr {$sum + $vref}]
+    }
+    if {$one eq "" || $zero eq ""} {
+        error "no read of a 1 or of a 0"
+    }
+    list $one $zero [expr {$sum / [llength $samples]}]
+}

@@ -6,6 +6,8 @@ S {}
 E {}
 T {two alike ULP halves, Q and QB cross-coupled} -120 -260 0 0 0.3 0.3 {}
 T {read port} 560 -260 0 0 0.3 0.3 {}
+T {two fingers of 1.5 um: a fresh 1 of 0.76 V at fs, 0 C leaves N9 in weak inversion, and at this width rbl still empties before the strobe} 660 -60 0 0 0.2 0.2 {}
+T {drain on rbl: kept narrow, it is one of 16 on the bitline} 660 -180 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -200 0 1 {name=p1 lab=WWL}
 C {devices/iopin.sym} -400 -160 0 1 {name=p2 lab=RWL}
 C {devices/iopin.sym} -400 -120 0 1 {name=p3 lab=WBL}
@@ -32,7 +34,7 @@ C {devices/lab_pin.sym} 620 -190 0 0 {name=l13 lab=RBL}
 C {devices/lab_pin.sym} 580 -160 0 0 {name=l14 lab=RWL}
 C {devices/lab_pin.sym} 620 -130 0 0 {name=l15 lab=RS}
 C {devices/lab_pin.sym} 620 -160 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -40 0 0 {name=MN9 L=0.15 W=0.84 nf=1 mult=1 ad=0.12 as=0.12 pd=1.1 ps=1.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -40 0 0 {name=MN9 L=0.15 W=3 nf=2 mult=1 ad=0.435 as=0.87 pd=3.58 ps=7.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l17 lab=RS}
 C {devices/lab_pin.sym} 580 -40 0 0 {name=l18 lab=Q}
 C {devices/lab_pin.sym} 620 -10 0 0 {name=l19 lab=VSS}
