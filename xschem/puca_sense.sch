@@ -28,7 +28,7 @@ T {minimum: least diffusion on rbl} 60 -220 0 0 0.2 0.2 {}
 T {strongarm latch} 560 -660 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MP1 L=0.15 W=0.42 nf=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -630 0 0 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} 580 -600 0 0 {name=l10 lab=SAE}
+C {devices/lab_pin.sym} 580 -600 0 0 {name=l10 lab=SAEI}
 C {devices/lab_pin.sym} 620 -570 0 0 {name=l11 lab=OR}
 C {devices/lab_pin.sym} 620 -600 0 0 {name=l12 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -600 0 0 {name=MP2 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 1220 -570 0 0 {name=l19 lab=OV}
 C {devices/lab_pin.sym} 1220 -600 0 0 {name=l20 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -600 0 0 {name=MP4 L=0.15 W=0.42 nf=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -630 0 0 {name=l21 lab=VDD}
-C {devices/lab_pin.sym} 1480 -600 0 0 {name=l22 lab=SAE}
+C {devices/lab_pin.sym} 1480 -600 0 0 {name=l22 lab=SAEI}
 C {devices/lab_pin.sym} 1520 -570 0 0 {name=l23 lab=OV}
 C {devices/lab_pin.sym} 1520 -600 0 0 {name=l24 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=MN1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.15 pd=2.58 ps=2.3 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -58,13 +58,13 @@ C {devices/lab_pin.sym} 1220 -370 0 0 {name=l31 lab=DV}
 C {devices/lab_pin.sym} 1220 -400 0 0 {name=l32 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MP5 L=0.15 W=0.42 nf=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -430 0 0 {name=l33 lab=VDD}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l34 lab=SAE}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=l34 lab=SAEI}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l35 lab=DR}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l36 lab=VDD}
 T {resets the input drains to clear the last decision} 660 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=MP6 L=0.15 W=0.42 nf=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -430 0 0 {name=l37 lab=VDD}
-C {devices/lab_pin.sym} 1480 -400 0 0 {name=l38 lab=SAE}
+C {devices/lab_pin.sym} 1480 -400 0 0 {name=l38 lab=SAEI}
 C {devices/lab_pin.sym} 1520 -370 0 0 {name=l39 lab=DV}
 C {devices/lab_pin.sym} 1520 -400 0 0 {name=l40 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=MN3 L=0.3 W=1 nf=1 mult=1 ad=0.15 as=0.29 pd=2.3 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 1220 -170 0 0 {name=l47 lab=TAIL}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l48 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1050 0 0 0 {name=MN5 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1070 -30 0 0 {name=l49 lab=TAIL}
-C {devices/lab_pin.sym} 1030 0 0 0 {name=l50 lab=SAE}
+C {devices/lab_pin.sym} 1030 0 0 0 {name=l50 lab=SAEI}
 C {devices/lab_pin.sym} 1070 30 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 1070 0 0 0 {name=l52 lab=VSS}
 T {output latch, set by ov and reset by or} 1860 -660 0 0 0.3 0.3 {}
@@ -135,3 +135,25 @@ C {devices/lab_pin.sym} 3120 -430 0 0 {name=l89 lab=Q}
 C {devices/lab_pin.sym} 3080 -400 0 0 {name=l90 lab=QR}
 C {devices/lab_pin.sym} 3120 -370 0 0 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 3120 -400 0 0 {name=l92 lab=VSS}
+T {strobe buffer} 3400 -660 0 0 0.3 0.3 {}
+T {a sharp local edge: one input pin strobes 16 latches, and under mismatch a slow strobe left a latch stuck at 1} 3460 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -600 0 0 {name=MP12 L=0.15 W=0.84 nf=1 mult=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -630 0 0 {name=l93 lab=VDD}
+C {devices/lab_pin.sym} 3380 -600 0 0 {name=l94 lab=SAE}
+C {devices/lab_pin.sym} 3420 -570 0 0 {name=l95 lab=SAEB}
+C {devices/lab_pin.sym} 3420 -600 0 0 {name=l96 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -400 0 0 {name=MN11 L=0.15 W=0.42 nf=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -430 0 0 {name=l97 lab=SAEB}
+C {devices/lab_pin.sym} 3380 -400 0 0 {name=l98 lab=SAE}
+C {devices/lab_pin.sym} 3420 -370 0 0 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 3420 -400 0 0 {name=l100 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -600 0 0 {name=MP13 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 -630 0 0 {name=l101 lab=VDD}
+C {devices/lab_pin.sym} 3680 -600 0 0 {name=l102 lab=SAEB}
+C {devices/lab_pin.sym} 3720 -570 0 0 {name=l103 lab=SAEI}
+C {devices/lab_pin.sym} 3720 -600 0 0 {name=l104 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -400 0 0 {name=MN12 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3720 -430 0 0 {name=l105 lab=SAEI}
+C {devices/lab_pin.sym} 3680 -400 0 0 {name=l106 lab=SAEB}
+C {devices/lab_pin.sym} 3720 -370 0 0 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 3720 -400 0 0 {name=l108 lab=VSS}
