@@ -14,7 +14,7 @@ Both edges lie inside the string's range at tt, so the window is not clipped the
 The reference string has 36 equal res_high_po units (W 1 um, L 8.5 um, about 15 uA at 1.7 V) with
 32 taps at VDD (4 + code) / 36, from 0.111 to 0.972 VDD in steps of VDD/36 (47 mV at 1.7 V). The
 selector is a tree of transmission gates (PMOS 2 um, NMOS 1 um), because the taps below about
-0.55 VDD do not pass a PMOS-only switch at ss, 0 C. The nominal code is 19 (VREF 0.639 VDD).
+0.55 VDD do not pass a PMOS-only switch at ss, 0 C. The nominal code is 20 (VREF 0.667 VDD), the trim code found at tt.
 
 Each sense amplifier buffers SAE locally with two inverters. In the macro and in the column
 benches one SAE net strobes 16 latches, and under mismatch the slow shared edge left some latches
@@ -26,7 +26,7 @@ RBL and VREF).
 | N9 / N10 | W 3 um (nf 2) / 0.84 um, L 0.15 um |
 | String | 36 units, taps at VDD (4 + code) / 36 |
 | Code step | VDD/36 |
-| Nominal code (code_nom) | 19 |
+| Nominal code (code_nom) | 20 |
 | t_SAE | 4 ns (unchanged) |
 
 ## Benches
@@ -73,6 +73,9 @@ All figures come from `signoff sim` (continuous models).
 | same, new string, code 15 | tt / fs, 0 C, 1.62 V | N9 3 um, string 0.11 to 0.97 VDD | 0 errors; access 4.01 / 4.40 ns; code_settle 207 / 230 ns |
 | column_read with drivers and VREF load, code 15 | fs, 0 C, 1.62 V | as above, 36 units of L 8.5 um | 0 errors, RBL of the 1 0.061 V, of the 0 1.655 V, access 4.53 ns, code_settle 267 ns, string 14.4 uA |
 | trim | tt | as above, no strobe buffer | first 12, last 27, code 19, window 16 codes, holes 0; ends 0 errors; trim_margin 11.74 codes (0 side, 1.566 V against VREF 1.036 V at 1.62 V, 0 C); retention 0 errors, settle 278 mV, drift 2.05 mV |
+| trim, read cycle 8 ns (was 10 ns), rows 0, 7, 8, 15 in the end read-backs | tt | as above, no strobe buffer | first 13, last 27, code 20, window 15 codes, holes 0; ends 0 errors; trim_margin 10.74 codes; retention 0 errors, settle 278 mV, drift 1.78 mV; 12.6 CPU-minutes in all |
+| read_access | ss | strobe buffer | access 4.15 ns at t_SAE (earliest strobe 0.69 ns, access there 0.97 ns), 6.3 CPU-minutes |
+| column_read | fs / tt | strobe buffer, code 19 | 0 errors; RBL of the 1 0.061 / 0.000 V, of the 0 1.655 / 1.737 V, VREF 1.037 / 1.088 V; access 3.93 / 3.82 ns; code_settle 267 / 243 ns; 39 / 51 CPU-seconds |
 | trim | fs | as above, no strobe buffer | passing codes 14 to 29 with a hole at 26 (a 0 read as 1 with 225 mV of margin), code 21, window 12 codes; ends at 1.62 V 0 C, 1.62 V 105 C and 1.78 V 0 C 0 errors (weakest 1 at 0.403 V, weakest 0 at 1.563 V, VREF 1.126 V at 1.62 V); stopped by the 10 minute limit at the last end |
 | column_mismatch, first 50 of 200 samples | tt | as above, no strobe buffer | 42 samples 0 errors, 8 samples 2 to 16 errors (every 0 read as 1), margin 11.6 to 11.8 codes |
 | column_mismatch, sample 22 | tt | strobe buffer in puca_sense | 0 errors (was 16), margin 11.66 codes |
@@ -87,5 +90,7 @@ All figures come from `signoff sim` (continuous models).
   budget. Cuts not yet tried: a load of the input branch alone (input device, tail and reset) in
   place of each whole load latch, a larger tmax through twake, and a shorter reference settling in
   column_read.
+- The nominal code 20 comes from the trim at tt before the strobe buffer was added, with the
+  lower edge of the window at the latch's limit, so the trim at tt must be run again to confirm it.
 - The trim after the strobe buffer, the four other corners of the trim, the 200 mismatch samples
   and the crossing runs are still to be run.
