@@ -100,7 +100,11 @@ proc pwl {low high intervals} {
     set points [list 0 $low]
     foreach interval $intervals {
         lassign $interval start stop
-        lappend points [seconds $start] $low [seconds [expr {$start + $edge}]] $high
+        if {$start <= 0} {
+            set points [list 0 $high]
+        } else {
+            lappend points [seconds $start] $low [seconds [expr {$start + $edge}]] $high
+        }
         lappend points [seconds $stop] $high [seconds [expr {$stop + $edge}]] $low
     }
     return "pwl([join $points])"
@@ -120,19 +124,31 @@ proc sources {plan} {
     return $signals
 }
 
-# source intervals of a retention run: writes, sleep from start to wake, reads after offset
-proc sleep_sources {write_plan start wake read_plan offset} {
+# Source intervals of the three retention decks: the writes with the sleep from start on,
+# the sleep alone, and the wake at start with the reads from offset on. Times in seconds.
+proc retention_sources {phase write_plan read_plan start stop offset} {
     global rows
-    set signals [dict create clamp [list [list $start $wake]] stren_off [list [list $start $wake]]]
-    dict set signals precharge_off [concat [in_seconds [dict get $write_plan precharge_off]] \
-        [list [list $start $wake]] [in_seconds [dict get $read_plan precharge_off] $offset]]
-    dict set signals strobe [in_seconds [dict get $read_plan strobe] $offset]
-    foreach name {wbl wblb} {
-        dict set signals $name [in_seconds [dict get $write_plan $name]]
-    }
+    set sleep [list [list $start $stop]]
+    set signals [dict create clamp $sleep stren_off $sleep strobe {} wbl {} wblb {}]
+    dict set signals precharge_off $sleep
     for {set row 0} {$row < $rows} {incr row} {
-        dict set signals wwl$row [in_seconds [dict get $write_plan wwl$row]]
-        dict set signals rwl$row [in_seconds [dict get $read_plan rwl$row] $offset]
+        dict set signals wwl$row {}
+        dict set signals rwl$row {}
+    }
+    if {$phase eq "write"} {
+        dict set signals precharge_off [concat [in_seconds [dict get $write_plan precharge_off]] $sleep]
+        foreach name {wbl wblb} {
+            dict set signals $name [in_seconds [dict get $write_plan $name]]
+        }
+        for {set row 0} {$row < $rows} {incr row} {
+            dict set signals wwl$row [in_seconds [dict get $write_plan wwl$row]]
+        }
+    } elseif {$phase eq "wake"} {
+        dict set signals precharge_off [concat $sleep [in_seconds [dict get $read_plan precharge_off] $offset]]
+        dict set signals strobe [in_seconds [dict get $read_plan strobe] $offset]
+        for {set row 0} {$row < $rows} {incr row} {
+            dict set signals rwl$row [in_seconds [dict get $read_plan rwl$row] $offset]
+        }
     }
     return $signals
 }
@@ -518,62 +534,123 @@ foreach end $ends {
 puts "ends_errors = $total"
 puts "trim_margin_codes = [format %.2f $worst]"
 
-# retention: alternating rows written, 1e4 s in sleep bias, wake, twake, every row read
+# Retention: alternating rows written, 1e4 s in sleep bias, wake, twake, every row read.
+# One transient cannot hold both: with tmax at a fraction of the sleep, ngspice's least step
+# exceeds the 0.1 ns edges and the run stops at the first write. The sleep therefore runs
+# as a deck of its own, and each deck starts from the stored levels that the one before ends
+# on (.ic on Q, QB, X1 and X2 of every cell, released after the operating point); every
+# other node starts from the operating point of its bias, as it would after a few ns.
 set write_plan [sequence [retention_cycles] $tstart]
-set sleep_start [expr {([dict get $write_plan stop] + 2.0) * 1e-9}]
-set wake [expr {$sleep_start + $sleep_time}]
+set write_stop [expr {([dict get $write_plan stop] + 2.0) * 1e-9}]
+set write_end [expr {$write_stop + 20e-9}]
 set read_plan [sequence [retention_reads] 0]
 set reads [dict get $read_plan reads]
-set read_offset [expr {$wake + $twake * 1e-9}]
-set tstop [expr {$read_offset + ([dict get $read_plan stop] + 1.0) * 1e-9}]
-set half [expr {$sleep_start + $sleep_time / 2}]
+set wake_at 5e-9
+set read_offset [expr {$wake_at + $twake * 1e-9}]
+set read_end [expr {$read_offset + ([dict get $read_plan stop] + 1.0) * 1e-9}]
+set storage {}
+for {set row 0} {$row < $rows} {incr row} {
+    lappend storage xc$row.q xc$row.qb xc$row.xa.x1 xc$row.xa.x2 xc$row.xb.x1 xc$row.xb.x2
+}
+
+# stored levels at the end of a run, as .ic lines for the next deck
+proc stored_commands {time} {
+    global storage
+    set lines {}
+    foreach node $storage {
+        lappend lines "let level = -99" "meas tran level find v($node) at=[seconds $time]" \
+            "echo \"stored $node \$&level\""
+    }
+    return [join $lines \n]
+}
+
+proc stored_levels {name text vdd} {
+    global storage
+    set found [regexp -all -inline -line {^stored (\S+) (\S+)$} $text]
+    set ic {}
+    foreach {line node level} $found {
+        if {![string is double -strict $level] || $level == -99} {
+            fail "$name.log: no stored level at $node"
+        }
+        lappend ic "v($node)=$level"
+    }
+    if {[llength $ic] != [llength $storage]} {
+        fail "$name.log holds [llength $ic] of [llength $storage] stored levels"
+    }
+    return ".ic [join $ic]"
+}
+
 set saves "v(q) v(rbl) v(vref) v(vdd)"
+foreach node $storage {
+    append saves " v($node)"
+}
+set half [expr {$sleep_time / 2}]
 set checks {}
 for {set row 0} {$row < $rows} {incr row} {
     foreach node {q qb} {
-        append saves " v(xc$row.$node)"
         lappend checks "meas tran mid find v(xc$row.$node) at=[seconds $half]" \
-            "meas tran late find v(xc$row.$node) at=[seconds $wake]" \
-            "meas tran top max v(xc$row.$node) from=[seconds $sleep_start] to=[seconds $wake]" \
-            "meas tran bottom min v(xc$row.$node) from=[seconds $sleep_start] to=[seconds $wake]" \
+            "meas tran late find v(xc$row.$node) at=[seconds $sleep_time]" \
+            "meas tran top max v(xc$row.$node)" \
+            "meas tran bottom min v(xc$row.$node)" \
             "echo \"settle $row $node \$&mid \$&late \$&top \$&bottom\""
     }
 }
 set retention_errors 0
 set settle_worst 0
+set drift_worst 0
 foreach end $retention_ends {
     lassign $end label vdd temp
-    set name "retention_$label"
-    # The sleep spans 1e4 s between edges of 0.1 ns. tmax is set, because its default is the
-    # print step (1 ns); the edges are kept by the breakpoints of the sources, which double
-    # precision still resolves to about 2 ps at 1e4 s.
-    write_deck [file join $workdir $name.spice] "puca critical column retention, $vdd V, $temp C" \
-        $temp $vdd $trim [column_netlist [sleep_sources $write_plan $sleep_start $wake $read_plan $read_offset]] \
-        $saves "tran 1n [seconds $tstop] 0 [seconds [expr {$sleep_time / 200}]]\n[join $checks \n]\n[read_commands end $reads $read_offset]" \
+    set name "retention_${label}_write"
+    write_deck [file join $workdir $name.spice] "puca critical column retention writes, $vdd V, $temp C" \
+        $temp $vdd $trim [column_netlist [retention_sources write $write_plan $read_plan $write_stop 1 0]] \
+        $saves "tran 1n [seconds $write_end]\n[stored_commands $write_end]\n[read_commands none {}]" \
+        "gmin=1e-18"
+    set text [run_deck $name $temp $vdd]
+    set ic [stored_levels $name $text $vdd]
+
+    # Sleep bias alone, so the step grows freely. Gear integration, because the trapezoidal
+    # rule rings by about 10 mV from step to step on the stored levels once steps reach seconds.
+    set name "retention_${label}_sleep"
+    write_deck [file join $workdir $name.spice] "puca critical column retention sleep, $vdd V, $temp C" \
+        $temp $vdd $trim "[column_netlist [retention_sources sleep $write_plan $read_plan 0 [expr {2 * $sleep_time}] 0]]\n$ic" \
+        $saves "tran [seconds [expr {$sleep_time / 1000}]] [seconds $sleep_time] 0 [seconds [expr {$sleep_time / 200}]]\n[join $checks \n]\n[stored_commands $sleep_time]\n[read_commands none {}]" \
+        "gmin=1e-18 method=gear"
+    set text [run_deck $name $temp $vdd]
+    set lines [regexp -all -inline -line {^settle (\d+) (q|qb) (\S+) (\S+) (\S+) (\S+)$} $text]
+    if {[llength $lines] != 7 * 2 * $rows} {
+        fail "$name.log holds [expr {[llength $lines] / 7}] of [expr {2 * $rows}] sleep levels"
+    }
+    set settle 0
+    set drift 0
+    foreach {line row node mid late top bottom} $lines {
+        foreach value [list $mid $late $top $bottom] {
+            if {![string is double -strict $value]} {
+                fail "$name.log: no sleep level of row $row $node"
+            }
+        }
+        set change [expr {abs($late - $mid)}]
+        set outside [expr {max(0.0, $top - $vdd, -$bottom)}]
+        set settle [expr {max($settle, $change, $outside)}]
+        set drift [expr {max($drift, $change)}]
+    }
+    set ic [stored_levels $name $text $vdd]
+
+    set name "retention_${label}_wake"
+    write_deck [file join $workdir $name.spice] "puca critical column retention wake and read, $vdd V, $temp C" \
+        $temp $vdd $trim "[column_netlist [retention_sources wake $write_plan $read_plan 0 $wake_at $read_offset]]\n$ic" \
+        "v(q) v(rbl) v(vref) v(vdd)" "tran 1n [seconds $read_end]\n[read_commands end $reads $read_offset]" \
         "gmin=1e-18"
     set text [run_deck $name $temp $vdd]
     lassign [score [collect $text end] $reads $vdd] errors samples
     if {[llength $samples] != [llength $reads]} {
         fail "$name.log holds [llength $samples] of [llength $reads] reads"
     }
-    set lines [regexp -all -inline -line {^settle (\d+) (q|qb) (\S+) (\S+) (\S+) (\S+)$} $text]
-    if {[llength $lines] != 6 * 2 * $rows} {
-        fail "$name.log holds [expr {[llength $lines] / 6}] of [expr {2 * $rows}] stored levels"
-    }
-    set settle 0
-    foreach {line row node mid late top bottom} $lines {
-        foreach value [list $mid $late $top $bottom] {
-            if {![string is double -strict $value]} {
-                fail "$name.log: no stored level of row $row $node"
-            }
-        }
-        set change [expr {abs($late - $mid)}]
-        set outside [expr {max(0.0, $top - $vdd, -$bottom)}]
-        set settle [expr {max($settle, $change, $outside)}]
-    }
-    puts stderr [format "trim: %s errors %d, settle %.1f mV" $name $errors [expr {$settle * 1000}]]
+    puts stderr [format "trim: retention %s errors %d, settle %.2f mV, drift from 5e3 to 1e4 s %.3f mV" \
+        $label $errors [expr {$settle * 1000}] [expr {$drift * 1000}]]
     incr retention_errors $errors
     set settle_worst [expr {max($settle_worst, $settle)}]
+    set drift_worst [expr {max($drift_worst, $drift)}]
 }
 puts "retention_errors = $retention_errors"
 puts "retention_settle_mv = [format %.2f [expr {$settle_worst * 1000}]]"
+puts "retention_drift_mv = [format %.3f [expr {$drift_worst * 1000}]]"
