@@ -238,6 +238,9 @@ xclamp14 rbl14 clamp 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 p
 xpre15 rbl15 pre_b vsense vsense sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclamp15 rbl15 clamp 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* the reference string's foot switch on STREN
+xstrload 0 stren 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * rows 7 and 8 are bitcells, row 7 starting at FFFF and row 8 at 0000
 xcell7_0 wwl7 rwl7 wbl0 wblb0 rbl0 vdda 0 puca_bitcell
 xcell7_1 wwl7 rwl7 wbl1 wblb1 rbl1 vdda 0 puca_bitcell
@@ -344,8 +347,14 @@ xbbload14 wblb14 vneg 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=5.88 ad=0.84 as=0.84 p
 xbload15 wbl15 vneg 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=5.88 ad=0.84 as=0.84 pd=8.4 ps=8.4
 xbbload15 wblb15 vneg 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=5.88 ad=0.84 as=0.84 pd=8.4 ps=8.4
 
+* VNEG decoupling of the top cell
+xcneg vneg 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+
+* trapezoidal integration rings on the fast logic edges and shows overshoot that is not there
+.options method=gear
+
 .control
-save clk sleep rd wr wen pre_b clamp stren vneg vneg_supply vdd i(vdd)
+save clk sleep rd wr wen pre_b clamp stren vneg vneg_supply vdd vdda i(vdd)
 save rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 save wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 save wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
@@ -358,6 +367,20 @@ save xcell7_0.qb xcell7_1.qb xcell7_2.qb xcell7_3.qb xcell7_4.qb xcell7_5.qb xce
 save xcell7_8.qb xcell7_9.qb xcell7_10.qb xcell7_11.qb xcell7_12.qb xcell7_13.qb xcell7_14.qb xcell7_15.qb
 save xcell8_0.qb xcell8_1.qb xcell8_2.qb xcell8_3.qb xcell8_4.qb xcell8_5.qb xcell8_6.qb xcell8_7.qb
 save xcell8_8.qb xcell8_9.qb xcell8_10.qb xcell8_11.qb xcell8_12.qb xcell8_13.qb xcell8_14.qb xcell8_15.qb
+save rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
+save rsb0 rsb1 rsb2 rsb3 rsb4 rsb5 rsb6 rsb7 rsb8 rsb9 rsb10 rsb11 rsb12 rsb13 rsb14 rsb15
+save wsb0 wsb1 wsb2 wsb3 wsb4 wsb5 wsb6 wsb7 wsb8 wsb9 wsb10 wsb11 wsb12 wsb13 wsb14 wsb15
+save xrwl0.wlb xrwl1.wlb xrwl2.wlb xrwl3.wlb xrwl4.wlb xrwl5.wlb xrwl6.wlb xrwl7.wlb xrwl8.wlb xrwl9.wlb xrwl10.wlb xrwl11.wlb xrwl12.wlb xrwl13.wlb xrwl14.wlb xrwl15.wlb
+save xrwl0.ps xrwl1.ps xrwl2.ps xrwl3.ps xrwl4.ps xrwl5.ps xrwl6.ps xrwl7.ps xrwl8.ps xrwl9.ps xrwl10.ps xrwl11.ps xrwl12.ps xrwl13.ps xrwl14.ps xrwl15.ps
+save xrwl0.ns xrwl1.ns xrwl2.ns xrwl3.ns xrwl4.ns xrwl5.ns xrwl6.ns xrwl7.ns xrwl8.ns xrwl9.ns xrwl10.ns xrwl11.ns xrwl12.ns xrwl13.ns xrwl14.ns xrwl15.ns
+save xwwl0.wlb xwwl1.wlb xwwl2.wlb xwwl3.wlb xwwl4.wlb xwwl5.wlb xwwl6.wlb xwwl7.wlb xwwl8.wlb xwwl9.wlb xwwl10.wlb xwwl11.wlb xwwl12.wlb xwwl13.wlb xwwl14.wlb xwwl15.wlb
+save xwwl0.ps xwwl1.ps xwwl2.ps xwwl3.ps xwwl4.ps xwwl5.ps xwwl6.ps xwwl7.ps xwwl8.ps xwwl9.ps xwwl10.ps xwwl11.ps xwwl12.ps xwwl13.ps xwwl14.ps xwwl15.ps
+save xwwl0.ns xwwl1.ns xwwl2.ns xwwl3.ns xwwl4.ns xwwl5.ns xwwl6.ns xwwl7.ns xwwl8.ns xwwl9.ns xwwl10.ns xwwl11.ns xwwl12.ns xwwl13.ns xwwl14.ns xwwl15.ns
+save xwrite0.db xwrite1.db xwrite2.db xwrite3.db xwrite4.db xwrite5.db xwrite6.db xwrite7.db xwrite8.db xwrite9.db xwrite10.db xwrite11.db xwrite12.db xwrite13.db xwrite14.db xwrite15.db
+save xwrite0.wbl_n xwrite1.wbl_n xwrite2.wbl_n xwrite3.wbl_n xwrite4.wbl_n xwrite5.wbl_n xwrite6.wbl_n xwrite7.wbl_n xwrite8.wbl_n xwrite9.wbl_n xwrite10.wbl_n xwrite11.wbl_n xwrite12.wbl_n xwrite13.wbl_n xwrite14.wbl_n xwrite15.wbl_n
+save xwrite0.wblb_n xwrite1.wblb_n xwrite2.wblb_n xwrite3.wblb_n xwrite4.wblb_n xwrite5.wblb_n xwrite6.wblb_n xwrite7.wblb_n xwrite8.wblb_n xwrite9.wblb_n xwrite10.wblb_n xwrite11.wblb_n xwrite12.wblb_n xwrite13.wblb_n xwrite14.wblb_n xwrite15.wblb_n
+save xwrite0.wbl_s xwrite1.wbl_s xwrite2.wbl_s xwrite3.wbl_s xwrite4.wbl_s xwrite5.wbl_s xwrite6.wbl_s xwrite7.wbl_s xwrite8.wbl_s xwrite9.wbl_s xwrite10.wbl_s xwrite11.wbl_s xwrite12.wbl_s xwrite13.wbl_s xwrite14.wbl_s xwrite15.wbl_s
+save xwrite0.wblb_s xwrite1.wblb_s xwrite2.wblb_s xwrite3.wblb_s xwrite4.wblb_s xwrite5.wblb_s xwrite6.wblb_s xwrite7.wblb_s xwrite8.wblb_s xwrite9.wblb_s xwrite10.wblb_s xwrite11.wblb_s xwrite12.wblb_s xwrite13.wblb_s xwrite14.wblb_s xwrite15.wblb_s
 tran 10p 950n 0 500p
 
 let supply = v(vdd)[0]
@@ -499,20 +522,35 @@ meas tran vneg_max max v(vneg) > /dev/null
 let vneg_lift_mv = (vneg_max - rail)*1000
 echo "vneg_lift_mv = $&vneg_lift_mv"
 
-* largest gate oxide voltage of the wordline drivers: VDD on a gate over a wordline at its lowest
-let bottom = rail
-foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran level min v(wwl$row) > /dev/null
-  if level < bottom
-    let bottom = level
-  end
-  meas tran level min v(rwl$row) > /dev/null
-  if level < bottom
-    let bottom = level
+* oxide: at every time point, the highest saved net over the lowest one. Every device of the
+* bench has its terminals on these nets or on logic within VSS and VDD, so this bounds each gate
+* and junction.
+let highest = v(vdd)
+let lowest = v(vneg)
+foreach net vdda vneg_supply clk sleep rd wr wen pre_b clamp stren
+  let x = v($net)
+  let highest = (highest + x + abs(highest - x))/2
+  let lowest = (lowest + x - abs(lowest - x))/2
+end
+foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  set nets = ( wwl{$col} rwl{$col} wbl{$col} wblb{$col} rbl{$col} rsb{$col} wsb{$col} )
+  set nets = ( $nets xwwl{$col}.wlb xwwl{$col}.ps xwwl{$col}.ns xrwl{$col}.wlb xrwl{$col}.ps xrwl{$col}.ns )
+  set nets = ( $nets xwrite{$col}.db xwrite{$col}.wbl_n xwrite{$col}.wblb_n xwrite{$col}.wbl_s xwrite{$col}.wblb_s )
+  set nets = ( $nets xcell7_{$col}.q xcell7_{$col}.qb xcell8_{$col}.q xcell8_{$col}.qb )
+  foreach net $nets
+    let x = v($net)
+    let highest = (highest + x + abs(highest - x))/2
+    let lowest = (lowest + x - abs(lowest - x))/2
   end
 end
-let oxide_peak_v = supply - bottom
-echo "oxide_peak_v = $&oxide_peak_v"
+let spread = highest - lowest
+let oxide_peak_v = vecmax(spread)
+let oxide_peak_ns = vecmax((spread ge oxide_peak_v)*time)*1e9
+let oxide_above_vdd_mv = (vecmax(highest) - supply)*1000
+let oxide_below_vneg_mv = (rail - vecmin(lowest))*1000
+
+* print, not echo: echo keeps six digits, and 1.980004 would read as 1.98
+print oxide_peak_v oxide_peak_ns oxide_above_vdd_mv oxide_below_vneg_mv
 
 * state checks: wordline codes are 1..16 for WWL0..15, 17..32 for RWL0..15, 0 for none, 99 for not checked;
 * bitline code 1 for data 1, 0 for data 0, 2 for both at VSS; precharge code 2 for not checked;

@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 420 -130 0 0 {name=l21 lab=WBL_S}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l23 lab=WEN}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=MP4 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=MP4 L=0.5 W=0.42 nf=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -230 0 0 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 520 -170 0 0 {name=l26 lab=WBL}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l27 lab=WBL_N}
@@ -53,6 +53,7 @@ C {devices/lab_pin.sym} 520 -70 0 0 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l31 lab=WBL_N}
 C {devices/lab_pin.sym} 520 -100 0 0 {name=l32 lab=VSS}
 T {long: a slow release edge couples less into the wordlines and VNEG} 540 -120 0 0 0.2 0.2 {}
+T {long: the data edge takes about 3 ns, so the open wordline is pushed less above VDD} 540 -220 0 0 0.2 0.2 {}
 T {WBLB gate and final inverter} 800 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MP5 L=0.15 W=0.42 nf=1 mult=1 ad=0.063 as=0.122 pd=0.72 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l33 lab=VDD}
@@ -74,7 +75,7 @@ C {devices/lab_pin.sym} 920 -130 0 0 {name=l45 lab=WBLB_S}
 C {devices/lab_pin.sym} 920 -70 0 0 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l47 lab=WEN}
 C {devices/lab_pin.sym} 920 -100 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MP7 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MP7 L=0.5 W=0.42 nf=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l50 lab=WBLB}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l51 lab=WBLB_N}
@@ -85,3 +86,4 @@ C {devices/lab_pin.sym} 1020 -70 0 0 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=l55 lab=WBLB_N}
 C {devices/lab_pin.sym} 1020 -100 0 0 {name=l56 lab=VSS}
 T {long: as MN4} 1040 -120 0 0 0.2 0.2 {}
+T {long: as MP4} 1040 -220 0 0 0.2 0.2 {}
