@@ -28,7 +28,7 @@ array set pins {
   or2_2 {A {-60 -20} B {-60 20} X {60 0}}
   or3_2 {A {-60 -40} B {-60 0} C {-60 40} X {60 0}}
   buf_2 {A {-40 0} X {40 0}}
-  inv_2 {A {-40 0} Y {40 0}}
+  inv_1 {A {-40 0} Y {40 0}}
   dlygate4sd3_1 {A {-40 0} X {40 0}}
 }
 
@@ -98,6 +98,7 @@ note 0 1040 {PRE_B rises with CLK but falls one delay gate after it, so the prec
 cell dlygate4sd3_1 xprecharge_delay 0 1100 A CLK X CLK_D
 cell or3_2 xprecharge 300 1100 A CLK B CLK_D C SLEEP X PRE_B
 cell buf_2 xclamp 600 1100 A SLEEP X CLAMP
-cell inv_2 xstring 900 1100 A SLEEP Y STREN
+note 900 1060 {inv_1: the SLEEP edge kicks STREN above VDD through the input Miller capacitance, less so in the smaller cell}
+cell inv_1 xstring 900 1100 A SLEEP Y STREN
 
 write_schematic [file join [file dirname [info script]] puca_ctrl.sch]
