@@ -46,7 +46,7 @@ takes 0.62 ns to fall, the charge leaves through the bitline held at VSS, and th
 ## Write driver
 
 The final PMOS of each bitline (MP4, MP7) is now 0.42/0.5 um instead of 1/0.15 um, so a data edge
-takes about 2.2 ns at ff instead of 0.53 ns. The open write wordline sees the rising bitlines through 16
+is slower than 2.2 ns at ff (2.2 ns at L = 0.35 um in a scratch deck) instead of 0.53 ns. The open write wordline sees the rising bitlines through 16
 conducting access devices, and with the fast edge it was pushed 152 mV above VDD. The release edge was
 already slow (MN4, MN7 at L = 0.5 um). Both edges stay within the write timing: data 5 ns after the
 wordline opens, and 10 ns of data before it closes.
