@@ -62,9 +62,12 @@ while state < 2
     if qb_bottom < -0.005
       let settled = 0
     end
+    * a trial that has not settled counts as a flip, so the margin is one the cell really holds
     set held = 0
     if kept > 0
-      set held = 1
+      if settled > 0
+        set held = 1
+      end
     end
     set settled_flag = $&settled
     setplot const

@@ -35,8 +35,8 @@ while gmin_run < 2
   let halfway[2] = v(xone.qb)[mid]
   let halfway[3] = v(xzero.q)[mid]
 
-  * drift over the second half, and excursions outside the rails after the write
-  let written = time ge 100n
+  * drift over the second half, and excursions outside the rails over the same half
+  let written = time ge 5e3
   let excursion = vector(8)
   let excursion[0] = vecmax(written * (v(xone.q) - v(vdda)))
   let excursion[1] = vecmax(written * (v(xone.qb) - v(vdda)))

@@ -330,32 +330,6 @@ bench benches/active_current.spice "puca supply current, alternating reads and w
     "echo \"supply_current = \$&supply_current\"" \
     "echo \"vneg_current_ua = \$&vneg_current_ua\""]]
 
-# retention: a checkerboard written at the corner supply, both supplies held at 1.2 V in sleep,
-# restored, then every row read after t_wake
-set period 50e-9
-set sequence {{idle 0 0} {idle 0 0}}
-for {set row 0} {$row < $rows} {incr row} { lappend sequence [list write $row [checkerboard $row]] }
-set asleep [llength $sequence]
-set hold 20e-6
-# the clock stops through the supply ramps and the hold, and runs again 1.1 us before the first read
-set idle_cycles [expr {int((2e-6 + $hold + 2e-6) / $period)}]
-set running 22
-lappend sequence {idle 0 0} {idle 0 0}
-for {set cycle 2} {$cycle < $idle_cycles - $running} {incr cycle} { lappend sequence {stop 0 0} }
-for {set cycle 0} {$cycle < $running} {incr cycle} { lappend sequence {idle 0 0} }
-set awake [llength $sequence]
-for {set row 0} {$row < $rows} {incr row} { lappend sequence [list read $row [checkerboard $row]] }
-set sleep_rise [expr {$start + $asleep * $period + 100e-9}]
-set first_access [expr {$start + $awake * $period}]
-set ramp_down [expr {$sleep_rise + 500e-9}]
-set ramp_up [expr {$ramp_down + 1e-6 + $hold}]
-bench benches/retention.spice "puca retention of a checkerboard with both supplies at 1.2 V" $sequence [dict create \
-    period $period step 2n tmax 20n wordlines 0 \
-    supply [list 0 {{vdd}} [seconds $ramp_down] {{vdd}} [seconds [expr {$ramp_down + 1e-6}]] 1.2 \
-        [seconds $ramp_up] 1.2 [seconds [expr {$ramp_up + 1e-6}]] {{vdd}}] \
-    sleep [list [seconds $sleep_rise] 0 [seconds [expr {$sleep_rise + 100e-12}]] {{vdd}} \
-        "{[seconds $first_access] - twake}" {{vdd}} "{[seconds $first_access] - twake + tedge}" 0]]
-
 # standby: puca_array with its wordline drivers, write drivers and sense clamps held in the sleep state,
 # the cells steered by .nodeset to a checkerboard and left 1e4 s to settle to their leakage balance.
 # The VDDA pin feeds the cells alone, so its current is the array standby current. The bench compares

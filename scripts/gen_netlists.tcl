@@ -31,10 +31,11 @@ proc banner {channel cell} {
 }
 
 # estimated wire loads, kept until the array is drawn
-# cell pitch 5.5 um by 4.5 um, so a row runs 88 um and a column 72 um, plus 20 um to the periphery;
-# metal1 and metal2 at 0.15 fF/um with neighbours and 0.9 ohm/um at minimum width
-set row_length [expr {16 * 5.5 + 20}]
-set column_length [expr {16 * 4.5 + 20}]
+# cell pitch 11.0 um by 6.4 um from the PDK's rules (three n-wells a cell, MP2 at 6 um), so a row runs
+# 176 um and a column 102 um, plus 20 um to the periphery; metal1 and metal2 at 0.15 fF/um with
+# neighbours and 0.9 ohm/um at minimum width
+set row_length [expr {16 * 11.0 + 20}]
+set column_length [expr {16 * 6.4 + 20}]
 set farad_per_um 0.15e-15
 set ohm_per_um 0.9
 

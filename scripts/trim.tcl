@@ -73,9 +73,10 @@ set ends {
     {1.78 0}
     {1.78 105}
 }
+# label, supply of the writes and reads, temperature, supply held through the sleep
 set retention_ends {
-    {hot 1.78 105}
-    {cold 1.62 0}
+    {hot 1.78 105 1.78}
+    {cold 1.62 0 1.62}
 }
 set sleep_time 1e4
 
@@ -231,6 +232,29 @@ proc bounding_cycles {} {
     return $cycles
 }
 
+# Under mismatch: every row read in the all-zeros pattern, then every row written to 1 over
+# its 0 and read at once (a fresh 1; the rows below it still hold 0), then a 0 under fifteen 1s
+# read right after a 1 in the row above, at both ends of the column.
+proc mismatch_cycles {} {
+    global rows
+    set all {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend all $row
+    }
+    set cycles [list [list write $all 0]]
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend cycles [list read $row 0]
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend cycles [list write $row 1] [list read $row 1]
+    }
+    foreach row [list 8 0] {
+        set above [expr {($row + $rows - 1) % $rows}]
+        lappend cycles [list write $row 0] [list read $above 1] [list read $row 0]
+    }
+    return $cycles
+}
+
 # alternating rows, then every row read after the sleep
 proc retention_cycles {} {
     global rows
@@ -252,7 +276,7 @@ proc retention_reads {} {
 }
 
 # column, read path and bench sources from a dict of intervals
-proc column_netlist {signals} {
+proc column_netlist {signals {loads 1}} {
     global rows
     set lines {}
     lappend lines "vdd vdd 0 {vdd}"
@@ -318,12 +342,14 @@ proc column_netlist {signals} {
     lappend lines "xbq q 0 0 vdd vdd q_load sky130_fd_sc_hd__buf_1"
     lappend lines ""
     # the 15 other latches of the macro on vref, strobed with this one, their bitlines precharged
-    lappend lines "* other columns"
-    for {set column 1} {$column < 16} {incr column} {
-        lappend lines "xload$column vdd 0 rbl_other vref sae pre_b clamp q_other$column puca_sense"
+    if {$loads} {
+        lappend lines "* other columns"
+        for {set column 1} {$column < 16} {incr column} {
+            lappend lines "xload$column vdd 0 rbl_other vref sae pre_b clamp q_other$column puca_sense"
+        }
+        lappend lines "crbl_other rbl_other 0 750f"
+        lappend lines ""
     }
-    lappend lines "crbl_other rbl_other 0 750f"
-    lappend lines ""
     lappend lines ".nodeset v(xsense.qs)=0 v(xsense.qr)={vdd}"
     return [join $lines \n]
 }
@@ -451,88 +477,139 @@ set handle [open [file join $workdir .spiceinit] w]
 puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
 close $handle
 
-# sweep every code at 25 C and 1.7 V in one process, from a fresh operating point each time
-set plan [sequence [sweep_cycles] $tstart]
-set reads [dict get $plan reads]
-set tstop [expr {[dict get $plan stop] + 1.0}]
-set control {}
-for {set code 0} {$code < $codes} {incr code} {
-    lappend control "alterparam code = $code" "reset" "tran 1n [seconds [expr {$tstop * 1e-9}]]" [read_commands $code $reads]
-}
-write_deck [file join $workdir sweep.spice] "puca critical column trim sweep" \
-    $trim_temp $trim_vdd 0 [column_netlist [sources $plan]] "v(q) v(rbl) v(vref) v(vdd)" [join $control \n]
-set text [run_deck sweep $trim_temp $trim_vdd]
-
-set table {}
-set levels {}
-for {set code 0} {$code < $codes} {incr code} {
-    set found [collect $text $code]
-    if {[dict size $found] != [llength $reads]} {
-        fail "sweep.log holds [dict size $found] of [llength $reads] reads at code $code"
+# the corner's own supply and temperature, for the modes that run there
+foreach name {SIGNOFF_VDD SIGNOFF_TEMP} {
+    if {![info exists env($name)] || ![string is double -strict $env($name)]} {
+        fail "$name is not set"
     }
-    set pass(0) 1
-    set pass(1) 1
-    set index 0
-    foreach read $reads {
-        lassign $read row data
-        set q [lindex [dict get $found $index] 0]
-        if {($q > $trim_vdd / 2) != $data} {
-            set pass($data) 0
+}
+set corner_vdd $env(SIGNOFF_VDD)
+set corner_temp $env(SIGNOFF_TEMP)
+
+# no argument: the trim with its end read-backs and retention; mismatch: the column under
+# mismatch at the nominal code; retention_1v2: retention with the supplies held at 1.2 V
+set mode [lindex $argv 0]
+if {$mode ni {"" mismatch retention_1v2}} {
+    fail "unknown mode '$mode'"
+}
+
+# The mismatch run leaves out the 15 other latches on vref: their kickback is the same in
+# every sample, and column_read and the trim carry it at every corner.
+if {$mode eq "mismatch"} {
+    set plan [sequence [mismatch_cycles] $tstart]
+    set reads [dict get $plan reads]
+    set tstop [expr {[dict get $plan stop] + 1.0}]
+    write_deck [file join $workdir mismatch.spice] "puca critical column under mismatch at the nominal code" \
+        $corner_temp $corner_vdd $code_nom [column_netlist [sources $plan] 0] "v(q) v(rbl) v(vref) v(vdd)" \
+        "tran 1n [seconds [expr {$tstop * 1e-9}]]\n[read_commands mismatch $reads]"
+    set text [run_deck mismatch $corner_temp $corner_vdd]
+    lassign [score [collect $text mismatch] $reads $corner_vdd] errors samples
+    if {[llength $samples] != [llength $reads]} {
+        fail "mismatch.log holds [llength $samples] of [llength $reads] reads"
+    }
+    set margin ""
+    foreach sample $samples {
+        lassign $sample data rbl vref
+        set side [expr {$data ? $vref - $rbl : $rbl - $vref}]
+        if {$margin eq "" || $side < $margin} {
+            set margin $side
         }
-        incr index
     }
-    lappend table "$code $pass(0) $pass(1)"
-    lassign [score $found $reads $trim_vdd] errors samples
-    lassign [weakest $samples] rbl_one rbl_zero vref
-    lappend levels [format "%2d %d %d  rbl_one %.3f  rbl_zero %.3f  vref %.3f" $code $pass(0) $pass(1) $rbl_one $rbl_zero $vref]
+    puts "errors = $errors"
+    puts "reads = [llength $reads]"
+    puts "margin_mv = [format %.1f [expr {$margin * 1000}]]"
+    exit 0
 }
-if {[catch {trim_window [join $table \n] $codes} window]} {
-    fail "window: $window"
-}
-puts stderr "trim: code, zeros, ones, weakest bitlines at the strobe (V)\n[join $levels \n]"
 
-puts "window_codes = [dict get $window window_codes]"
-puts "holes = [dict get $window holes]"
-puts "passing_codes = [dict get $window passing]"
-if {[dict get $window passing] == 0} {
-    fail "no code reads both patterns, so the post-trim read-back has no code to run"
+if {$mode eq "retention_1v2"} {
+    set trim $code_nom
+    set retention_ends [list [list 1v2 $corner_vdd $corner_temp 1.2]]
 }
-set trim [dict get $window code]
-puts "first = [dict get $window first]"
-puts "last = [dict get $window last]"
-puts "code = $trim"
-puts "code_from_nominal = [expr {$trim - $code_nom}]"
 
-# read-back with the trim code at the ends of supply and temperature, bounding backgrounds
-set plan [sequence [bounding_cycles] $tstart]
-set reads [dict get $plan reads]
-set tstop [expr {[dict get $plan stop] + 1.0}]
-set total 0
-set worst ""
-foreach end $ends {
-    lassign $end vdd temp
-    set name "end_[string map {. v} $vdd]_${temp}c"
-    write_deck [file join $workdir $name.spice] "puca critical column read-back at $vdd V, $temp C" \
-        $temp $vdd $trim [column_netlist [sources $plan]] "v(q) v(rbl) v(vref) v(vdd)" \
-        "tran 1n [seconds [expr {$tstop * 1e-9}]]\n[read_commands end $reads]"
-    set text [run_deck $name $temp $vdd]
-    lassign [score [collect $text end] $reads $vdd] errors samples
-    if {![llength $samples]} {
-        fail "$name.log holds no read"
+if {$mode eq ""} {
+    # sweep every code at 25 C and 1.7 V in one process, from a fresh operating point each time
+    set plan [sequence [sweep_cycles] $tstart]
+    set reads [dict get $plan reads]
+    set tstop [expr {[dict get $plan stop] + 1.0}]
+    set control {}
+    for {set code 0} {$code < $codes} {incr code} {
+        lappend control "alterparam code = $code" "reset" "tran 1n [seconds [expr {$tstop * 1e-9}]]" [read_commands $code $reads]
     }
-    if {[catch {trim_margin $samples [expr {$vdd * $step_fraction}]} margin]} {
-        fail "$name.log: $margin"
+    write_deck [file join $workdir sweep.spice] "puca critical column trim sweep" \
+        $trim_temp $trim_vdd 0 [column_netlist [sources $plan]] "v(q) v(rbl) v(vref) v(vdd)" [join $control \n]
+    set text [run_deck sweep $trim_temp $trim_vdd]
+
+    set table {}
+    set levels {}
+    for {set code 0} {$code < $codes} {incr code} {
+        set found [collect $text $code]
+        if {[dict size $found] != [llength $reads]} {
+            fail "sweep.log holds [dict size $found] of [llength $reads] reads at code $code"
+        }
+        set pass(0) 1
+        set pass(1) 1
+        set index 0
+        foreach read $reads {
+            lassign $read row data
+            set q [lindex [dict get $found $index] 0]
+            if {($q > $trim_vdd / 2) != $data} {
+                set pass($data) 0
+            }
+            incr index
+        }
+        lappend table "$code $pass(0) $pass(1)"
+        lassign [score $found $reads $trim_vdd] errors samples
+        lassign [weakest $samples] rbl_one rbl_zero vref
+        lappend levels [format "%2d %d %d  rbl_one %.3f  rbl_zero %.3f  vref %.3f" $code $pass(0) $pass(1) $rbl_one $rbl_zero $vref]
     }
-    lassign [weakest $samples] rbl_one rbl_zero vref
-    puts stderr [format "trim: %s errors %d margin %.2f steps, weakest 1 at %.3f V, weakest 0 at %.3f V, vref %.3f V" \
-        $name $errors $margin $rbl_one $rbl_zero $vref]
-    incr total $errors
-    if {$worst eq "" || $margin < $worst} {
-        set worst $margin
+    if {[catch {trim_window [join $table \n] $codes} window]} {
+        fail "window: $window"
     }
+    puts stderr "trim: code, zeros, ones, weakest bitlines at the strobe (V)\n[join $levels \n]"
+
+    puts "window_codes = [dict get $window window_codes]"
+    puts "holes = [dict get $window holes]"
+    puts "passing_codes = [dict get $window passing]"
+    if {[dict get $window passing] == 0} {
+        fail "no code reads both patterns, so the post-trim read-back has no code to run"
+    }
+    set trim [dict get $window code]
+    puts "first = [dict get $window first]"
+    puts "last = [dict get $window last]"
+    puts "code = $trim"
+    puts "code_from_nominal = [expr {$trim - $code_nom}]"
+
+    # read-back with the trim code at the ends of supply and temperature, bounding backgrounds
+    set plan [sequence [bounding_cycles] $tstart]
+    set reads [dict get $plan reads]
+    set tstop [expr {[dict get $plan stop] + 1.0}]
+    set total 0
+    set worst ""
+    foreach end $ends {
+        lassign $end vdd temp
+        set name "end_[string map {. v} $vdd]_${temp}c"
+        write_deck [file join $workdir $name.spice] "puca critical column read-back at $vdd V, $temp C" \
+            $temp $vdd $trim [column_netlist [sources $plan]] "v(q) v(rbl) v(vref) v(vdd)" \
+            "tran 1n [seconds [expr {$tstop * 1e-9}]]\n[read_commands end $reads]"
+        set text [run_deck $name $temp $vdd]
+        lassign [score [collect $text end] $reads $vdd] errors samples
+        if {![llength $samples]} {
+            fail "$name.log holds no read"
+        }
+        if {[catch {trim_margin $samples [expr {$vdd * $step_fraction}]} margin]} {
+            fail "$name.log: $margin"
+        }
+        lassign [weakest $samples] rbl_one rbl_zero vref
+        puts stderr [format "trim: %s errors %d margin %.2f steps, weakest 1 at %.3f V, weakest 0 at %.3f V, vref %.3f V" \
+            $name $errors $margin $rbl_one $rbl_zero $vref]
+        incr total $errors
+        if {$worst eq "" || $margin < $worst} {
+            set worst $margin
+        }
+    }
+    puts "ends_errors = $total"
+    puts "trim_margin_codes = [format %.2f $worst]"
 }
-puts "ends_errors = $total"
-puts "trim_margin_codes = [format %.2f $worst]"
 
 # Retention: alternating rows written, 1e4 s in sleep bias, wake, twake, every row read.
 # One transient cannot hold both: with tmax at a fraction of the sleep, ngspice's least step
@@ -590,8 +667,8 @@ for {set row 0} {$row < $rows} {incr row} {
     foreach node {q qb} {
         lappend checks "meas tran mid find v(xc$row.$node) at=[seconds $half]" \
             "meas tran late find v(xc$row.$node) at=[seconds $sleep_time]" \
-            "meas tran top max v(xc$row.$node)" \
-            "meas tran bottom min v(xc$row.$node)" \
+            "meas tran top max v(xc$row.$node) from=[seconds $half]" \
+            "meas tran bottom min v(xc$row.$node) from=[seconds $half]" \
             "echo \"settle $row $node \$&mid \$&late \$&top \$&bottom\""
     }
 }
@@ -599,7 +676,7 @@ set retention_errors 0
 set settle_worst 0
 set drift_worst 0
 foreach end $retention_ends {
-    lassign $end label vdd temp
+    lassign $end label vdd temp hold
     set name "retention_${label}_write"
     write_deck [file join $workdir $name.spice] "puca critical column retention writes, $vdd V, $temp C" \
         $temp $vdd $trim [column_netlist [retention_sources write $write_plan $read_plan $write_stop 1 0]] \
@@ -611,11 +688,11 @@ foreach end $retention_ends {
     # Sleep bias alone, so the step grows freely. Gear integration, because the trapezoidal
     # rule rings by about 10 mV from step to step on the stored levels once steps reach seconds.
     set name "retention_${label}_sleep"
-    write_deck [file join $workdir $name.spice] "puca critical column retention sleep, $vdd V, $temp C" \
-        $temp $vdd $trim "[column_netlist [retention_sources sleep $write_plan $read_plan 0 [expr {2 * $sleep_time}] 0]]\n$ic" \
+    write_deck [file join $workdir $name.spice] "puca critical column retention sleep, $hold V, $temp C" \
+        $temp $hold $trim "[column_netlist [retention_sources sleep $write_plan $read_plan 0 [expr {2 * $sleep_time}] 0]]\n$ic" \
         $saves "tran [seconds [expr {$sleep_time / 1000}]] [seconds $sleep_time] 0 [seconds [expr {$sleep_time / 200}]]\n[join $checks \n]\n[stored_commands $sleep_time]\n[read_commands none {}]" \
         "gmin=1e-18 method=gear"
-    set text [run_deck $name $temp $vdd]
+    set text [run_deck $name $temp $hold]
     set lines [regexp -all -inline -line {^settle (\d+) (q|qb) (\S+) (\S+) (\S+) (\S+)$} $text]
     if {[llength $lines] != 7 * 2 * $rows} {
         fail "$name.log holds [expr {[llength $lines] / 7}] of [expr {2 * $rows}] sleep levels"
@@ -629,7 +706,7 @@ foreach end $retention_ends {
             }
         }
         set change [expr {abs($late - $mid)}]
-        set outside [expr {max(0.0, $top - $vdd, -$bottom)}]
+        set outside [expr {max(0.0, $top - $hold, -$bottom)}]
         set settle [expr {max($settle, $change, $outside)}]
         set drift [expr {max($drift, $change)}]
     }
@@ -651,6 +728,7 @@ foreach end $retention_ends {
     set settle_worst [expr {max($settle_worst, $settle)}]
     set drift_worst [expr {max($drift_worst, $drift)}]
 }
-puts "retention_errors = $retention_errors"
-puts "retention_settle_mv = [format %.2f [expr {$settle_worst * 1000}]]"
-puts "retention_drift_mv = [format %.3f [expr {$drift_worst * 1000}]]"
+set prefix [expr {$mode eq "retention_1v2" ? "" : "retention_"}]
+puts "${prefix}errors = $retention_errors"
+puts "${prefix}settle_mv = [format %.2f [expr {$settle_worst * 1000}]]"
+puts "${prefix}drift_mv = [format %.3f [expr {$drift_worst * 1000}]]"
