@@ -18,6 +18,7 @@ puca read access of the far column
 
 * supplies
 vdd vdd 0 {vdd}
+vneg vneg 0 {vneg}
 
 * sequence, one cycle each
 * 0 write all ones, 1 write rows 7 and 8 to 0, 2 write row 7 to 1
@@ -78,28 +79,29 @@ rwwl13 wwl_all wwld13 300
 rwwl14 wwl_all wwld14 300
 rwwl15 wwl_all wwld15 300
 
-* read wordlines at the driver end, idle rows held at vneg
-vrwl_idle rwl_idle 0 {vneg}
-vrwl7 rwl7_drive 0 pwl(0 {vneg}
-+ {tw(3)} {vneg} {tw(3)+tedge} {vdd} {tw(3)+thigh} {vdd} {tw(3)+thigh+tedge} {vneg})
-vrwl8 rwl8_drive 0 pwl(0 {vneg}
-+ {tw(4)} {vneg} {tw(4)+tedge} {vdd} {tw(4)+thigh} {vdd} {tw(4)+thigh+tedge} {vneg})
-rrwl0 rwl_idle rwld0 300
-rrwl1 rwl_idle rwld1 300
-rrwl2 rwl_idle rwld2 300
-rrwl3 rwl_idle rwld3 300
-rrwl4 rwl_idle rwld4 300
-rrwl5 rwl_idle rwld5 300
-rrwl6 rwl_idle rwld6 300
-rrwl7 rwl7_drive rwld7 300
-rrwl8 rwl8_drive rwld8 300
-rrwl9 rwl_idle rwld9 300
-rrwl10 rwl_idle rwld10 300
-rrwl11 rwl_idle rwld11 300
-rrwl12 rwl_idle rwld12 300
-rrwl13 rwl_idle rwld13 300
-rrwl14 rwl_idle rwld14 300
-rrwl15 rwl_idle rwld15 300
+* read wordlines through the macro's wordline driver from active-low selects, idle rows deselected
+vrsel7 rsel7_in 0 pwl(0 {vdd}
++ {tw(3)} {vdd} {tw(3)+tedge} 0 {tw(3)+thigh} 0 {tw(3)+thigh+tedge} {vdd})
+vrsel8 rsel8_in 0 pwl(0 {vdd}
++ {tw(4)} {vdd} {tw(4)+tedge} 0 {tw(4)+thigh} 0 {tw(4)+thigh+tedge} {vdd})
+xbrsel7 rsel7_in 0 0 vdd vdd rsb7 sky130_fd_sc_hd__buf_2
+xbrsel8 rsel8_in 0 0 vdd vdd rsb8 sky130_fd_sc_hd__buf_2
+xrwldrv0 vdd 0 vneg vdd rwld0 puca_wldrv
+xrwldrv1 vdd 0 vneg vdd rwld1 puca_wldrv
+xrwldrv2 vdd 0 vneg vdd rwld2 puca_wldrv
+xrwldrv3 vdd 0 vneg vdd rwld3 puca_wldrv
+xrwldrv4 vdd 0 vneg vdd rwld4 puca_wldrv
+xrwldrv5 vdd 0 vneg vdd rwld5 puca_wldrv
+xrwldrv6 vdd 0 vneg vdd rwld6 puca_wldrv
+xrwldrv7 vdd 0 vneg rsb7 rwld7 puca_wldrv
+xrwldrv8 vdd 0 vneg rsb8 rwld8 puca_wldrv
+xrwldrv9 vdd 0 vneg vdd rwld9 puca_wldrv
+xrwldrv10 vdd 0 vneg vdd rwld10 puca_wldrv
+xrwldrv11 vdd 0 vneg vdd rwld11 puca_wldrv
+xrwldrv12 vdd 0 vneg vdd rwld12 puca_wldrv
+xrwldrv13 vdd 0 vneg vdd rwld13 puca_wldrv
+xrwldrv14 vdd 0 vneg vdd rwld14 puca_wldrv
+xrwldrv15 vdd 0 vneg vdd rwld15 puca_wldrv
 
 * write data on every column, low for twdata after the wordline opens and held trel past its fall
 vwbl wbl_in 0 pwl(0 0

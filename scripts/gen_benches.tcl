@@ -165,17 +165,28 @@ proc bench {file title sequence settings} {
         }
     }
 
-    # nets that face a wordline or VNEG across one device, for the oxide bound
-    set high_nets {v(vdd) v(vdda)}
-    set low_nets {v(vneg)}
+    # every net of the macro that switches or leaves a rail, for the oxide bound: control, selects,
+    # wordlines and bitlines at both ends, inner nets of the drivers, storage nodes
+    set oxide_nets {}
     if {[dict get $option oxide]} {
+        lappend oxide_nets vdd vdda vneg clk sleep
+        foreach net {rd wr wen pre_b clamp stren} { lappend oxide_nets xdut.$net }
         for {set row 0} {$row < $rows} {incr row} {
-            foreach prefix {wwl wwld rwl rwld} { lappend low_nets v(xdut.$prefix$row) }
+            foreach prefix {rsb wsb wwl wwld rwl rwld} { lappend oxide_nets xdut.$prefix$row }
+            foreach kind {read write} {
+                foreach net {wlb ps ns} { lappend oxide_nets xdut.xwldrv_$kind$row.$net }
+            }
         }
         for {set column 0} {$column < $columns} {incr column} {
-            foreach prefix {wbl wbld wblb wblbd rbl rbls} { lappend high_nets v(xdut.$prefix$column) }
+            foreach prefix {wbl wbld wblb wblbd rbl rbls} { lappend oxide_nets xdut.$prefix$column }
+            foreach net {db wbl_n wblb_n wbl_s wblb_s} { lappend oxide_nets xdut.xwrdrv$column.$net }
         }
-        lappend saves {*}[lrange $high_nets 1 end] {*}$low_nets
+        for {set row 0} {$row < $rows} {incr row} {
+            for {set column 0} {$column < $columns} {incr column} {
+                lappend oxide_nets xdut.xarray.xcell_${row}_$column.q xdut.xarray.xcell_${row}_$column.qb
+            }
+        }
+        foreach net $oxide_nets { lappend saves v($net) }
     }
 
     foreach line [dict get $option extra] { puts $f $line }
@@ -258,14 +269,18 @@ proc bench {file title sequence settings} {
     }
 
     if {[dict get $option oxide]} {
-        puts $f "\n* largest voltage across one oxide or junction: at each time point the highest of VDD, VDDA and"
-        puts $f "* every bitline against the lowest of VNEG and every wordline, a bound for every device between them"
-        puts $f "let high = [lindex $high_nets 0]"
-        foreach net [lrange $high_nets 1 end] { puts $f "let high = high + ($net - high) * ($net gt high)" }
-        puts $f "let low = [lindex $low_nets 0]"
-        foreach net [lrange $low_nets 1 end] { puts $f "let low = low + ($net - low) * ($net lt low)" }
-        puts $f "let oxide_peak_v = vecmax(high - low)"
-        puts $f "echo \"oxide_peak_v = \$&oxide_peak_v\""
+        puts $f "\n* largest voltage across one oxide or junction: at every time point the highest saved net over the"
+        puts $f "* lowest one; every device has its terminals on these nets or on logic between VSS and VDD"
+        puts $f "let highest = v(vdd)\nlet lowest = v(vneg)"
+        foreach net $oxide_nets {
+            puts $f "let highest = (highest + v($net) + abs(highest - v($net))) / 2"
+            puts $f "let lowest = (lowest + v($net) - abs(lowest - v($net))) / 2"
+        }
+        puts $f "let spread = highest - lowest"
+        puts $f "let oxide_peak_v = vecmax(spread)"
+        puts $f "let oxide_peak_ns = vecmax((spread ge oxide_peak_v) * time) * 1e9"
+        puts $f "* print, not echo: echo keeps six digits, and 1.980004 would read as 1.98"
+        puts $f "print oxide_peak_v oxide_peak_ns"
     }
 
     foreach line [dict get $option measures] { puts $f $line }

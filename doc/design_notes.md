@@ -52,30 +52,233 @@ body effect, with L = 1 um so that its leakage at negative VGS in the other stat
 held at 1.62 V except at ss, 105 C, W = 0.42 um with L = 0.5 um flipped at sf, 0 C and ss, 25 C, and
 W = 1 um with L = 1 um holds at every process, 0, 25 and 105 C, 1.62 V.
 
-### Hold margin below the specification
-The hold margin of the cell as now sized is 195 mV at tt, 105 C and 227 mV at 0 C, 1.62 V (nominal), and
-86 mV worst of 200 mismatch samples at 105 C. The limit is 300 mV. Four sizings were tried and recorded
-above and here: the first sizing (no bistability at 105 C), N2 and MP1 widened in the VDDA well (flips at
-ss, 25 C from GIDL), MP1 in a VSS well with L = 1 um (195 mV), and MN1 at L = 1 um (148 mV at 0 C, worse).
-MP1 at L = 0.5 um and 2 um gave the same 195 mV at 105 C. The margin at 105 C is set by the stored 1,
-which the junction leakage of Q and X2 pulls down to about 0.7 V, and no width of N2 lifts it. The row
-stays pending with its best figure.
+### Hold margin below the specification, and a bit lost at 105 C
+With MP1 in an n-well at VSS the hold margin was 195 mV at tt, 105 C and 86 mV worst of 200 samples, and a
+written cell left 1e4 s in sleep bias flipped at ss, 1.78 V, 105 C. The p+ source of MP1 in its VSS well is
+forward-biased by X1 and clamps it at 12 to 41 mV, so MN1 loses its self-induced negative VGS and the
+pull-down its hysteresis. Four sizings in that well (first sizing, N2 and MP1 widened in the VDDA well,
+MP1 in a VSS well at L = 1 um, MN1 at L = 1 um) did not lift the margin. MP1 now sits in an n-well of its
+own tied to X1, which removes the clamp. The attempts on that cell are in the table below.
 
-### Retention at 1.78 V and 105 C
-At 1.78 V a written 1 collapses at tt, ss and sf, 105 C (stored-level bench), because the body effect
-of N2 grows with the supply while the junction leakage does not shrink. The stored-level rows are pending
-with this analysis.
+| # | Half cell | Hold margin tt, 1.62 V, 0 / 105 C | Write margin fs, 0 C | Stored 1, 25 C, 1.78 V (worst corner) | Result |
+|---|---|---|---|---|---|
+| 1 | MP1 1/1 on X1, MP2 2, MN2 4 nf 2, MN1 0.42/0.15, MN7 0.42/1, old junction figures | 789 / 625 mV (no mismatch) | 316 mV | 0.61 VDDA (ss), the 0 rises to 0.25 at ff | write margin and stored levels missed |
+| 2 | as 1 with MN7 L 0.5 | not run | 583 mV | not run | scratch deck, write margin alone |
+| 3 | MP1 1/0.15, MN2 8 nf 4, MP2 1, MN7 L 0.5, contact-rule junctions | 852 / 469 mV | 857 mV | 0.54 VDDA (ss), 0.37 at ss, 105 C | the extra n+ of the wide MN2 on X2 sinks the 1 |
+| 4 | MP1 1/0.15, MN2 4 nf 2, MP2 2, MN7 L 0.5, contact-rule junctions | not run | 871 mV | 0.72 VDDA (sf, tt) | stored 1 low at 25 C |
+| 5 | as 4 with MP2 6, MN7 L 1 (the cell as built) | 742 / 867 mV (no mismatch) | 810 mV | 0.927 VDDA (sf) | every cell row met |
+
+Attempt 1 is the direction of the cell study, measured through `signoff sim` on the schematic; the other
+figures come from `signoff sim signoff/puca.toml BENCH --corner C` on the schematic, except where a scratch
+deck is named.
+
+### Write margin at fs, 0 C set by the length of MP1
+With MP1 at L = 1 um the write margin at fs, 0 C fell to 316 mV (flip level 1.30 V). At 0 C the pull-down
+stack of the half being written barely conducts, so MN7 alone holds Q down against MN2 and MP2. With MP1 at
+minimum length the stack finishes the write, and MN7 could return to L = 1 um, which keeps its off leakage at
+VGS = -0.2 V low. The write margin of the cell as built is 761 to 942 mV at 1.62 V over every corner at 0 and
+105 C (`write_margin --corner C -j 2`).
+
+### The stored 1 rests on the p+ sidewall of MP2
+The stored 1 is set by a balance of femtoampere currents on Q and X2. At sf, 25 C, 1.78 V with MP2 at 3 um the
+1 at 1.34 V loses 2.5 fA through MN7 at VGS = -0.2 V and 1.2 fA through MN1 at VGS = -0.16 V, against 2.0 fA
+from MN2 (VGS near 0, VSB 1.34 V) and 1.5 fA from the p+ drain of MP2. A wider MN2 adds n+ on X2 in
+proportion to its restoring leakage and does not help, while the p+ of a wider MP2 does, so MP2 is 6 um. The
+p+ sidewall figure of the PDK's models has not been compared with silicon, so the stored 1 at 25 C depends on
+it.
+
+### Junction areas, wells and pitch from the layout rules
+
+Diffusion extents follow the contact rules: a contacted end reaches 0.265 um past the gate (licon 0.17 um,
+0.055 um from the gate, enclosed by 0.04 um of diffusion), and a contacted diffusion between two gates is
+0.28 um long. Perimeters are those of the whole diffusion rectangle, gate edge included, as the kit's
+symbols give them. Shared regions are split between the devices that share them.
+
+| Node | Diffusion | Area (um2) | Perimeter (um) |
+|---|---|---|---|
+| VDDA | MN2 drains: the outer ends of the two-finger device, one shared with the other half, one with the mirrored cell | 0.56 | 4.56 |
+| X2 | MN2 source between its fingers | 0.56 | 4.56 |
+| X2 | MP2 source, contacted end | 1.59 | 12.53 |
+| OUT | MP2 drain, contacted end | 1.59 | 12.53 |
+| OUT | MN1 drain and MN7 source, one 0.28 um region split in two | 0.059 each | 0.70 each |
+| X1 | MN1 source, contacted end | 0.111 | 1.37 |
+| X1, VSS | MP1 source and drain, contacted ends, with an n+ tap butted to the source | 0.265 each | 2.53 each |
+| BL | MN7 drain, shared with the mirrored cell | 0.059 | 0.70 |
+
+Magic extracts no n-well diode, so the half cell has none. The two X1 wells (about 2 um2 and 5.6 um of
+perimeter each) leak X1 towards VSS, which helps the stored 0 and takes a little of the negative VGS of MN1
+in the half that holds the 1. This was not simulated; a wrapper with the kit's ps2nw diode on each X1
+would show it.
+
+The estimate places the two MP2 in one VDDA n-well in the middle of the cell, the two MP1 wells on X1 at its
+left and right edges, and the NMOS devices in the gaps between. N-wells on different nets are 1.27 um apart,
+an n-well encloses p+ by 0.18 um and n+ stays 0.34 um from an n-well.
+
+| Part | Width (um) | Height (um) |
+|---|---|---|
+| VDDA well with both MP2 and its tap | 2.0 | 6.4 |
+| MP1 well on X1 with its butted tap, each | 1.45 | 1.36 |
+| NMOS gap, each side (MN2 strip 1.72 x 2.26, MN1 and MN7 1.84 x 0.42, read port 0.97 x 0.84) | 2.4 | up to 6.4 |
+| spacing of the X1 wells of mirrored neighbours, half on each side | 1.27 | - |
+
+The cell comes to about 11.0 um by 6.4 um (70 um2), set in height by the 6 um MP2. Splitting MP2 into two
+3 um devices with their own contacted ends keeps the p+ it puts on OUT and X2 and gives about 12.4 um by
+3.6 um (45 um2); that split was not simulated.
+
+### Static benches on a settled point
+The stored-level, standby, retention and hold benches each compare their last point with the point at half
+their time. Trapezoidal integration let the stored levels wander by 4 to 10 mV between 5e3 s and 1e4 s at
+105 C with steps of 5 s, and by hundreds of mV with steps of 100 s, and it also decided the last short step
+of the old stored-level bench, whose last point at sf, 1.78 V, 25 C showed a collapse (-0.64 V and 2.44 V)
+that the 9998 s before it did not. The static benches now integrate with Gear's method, the stored-level
+bench limits its steps to 1 s (ngspice sets its least step in proportion to the largest, and with 5 s it
+stopped on the wordline edge at three corners), and both its readings fall on time points that the
+wordline source forces (5e3 s and 1e4 s). Each bench prints its settle figure beside the levels:
+
+| Bench | Settle figure | Row |
+|---|---|---|
+| stored_levels | settle_mv: change of Q or QB from 5e3 to 1e4 s, or excursion outside the rails over that half | stored_levels_settled, at most 5 mV |
+| standby | drift_pct of the array current from 5e3 to 1e4 s; lost_cells counts every cell whose written side no longer stands a quarter of VDDA above the other, or whose nodes leave the rails by 5 mV | standby_settled, at most 1 %; standby_cells_kept, 0 |
+| retention (trim command and retention at 1.2 V) | settle_mv over every storage node of the column | retention_settled and retention_1v2_settled, at most 5 mV |
+| hold_margin | unsettled_trials: trials whose kept difference changes sign between 1.6e4 and 2.1e4 s or that leave the rails by 5 mV | an unsettled trial counts as a flip |
+
+The channel charge of MN7 and MN8, released as the write wordline falls to -0.2 V, drives a freshly written
+0 down to about -0.14 to -0.19 V at 25 C, and it recovers over seconds. A rail check from the write onwards
+failed stored_levels_settled at every corner (22 to 186 mV) on that excursion alone, while the drift over
+the second half stayed under 0.2 mV, so the rail check covers the second half, as the comparison does.
+
+At tt, 0 C, 104 of the 200 hold-margin samples had one to five trials that had not decided by 2.1e4 s: near
+its trip point the cold latch decides over more than the 1e4 s left after the release (a scratch run settled
+to 1.11e5 s had none unsettled, at 7 s a run). Such a trial now counts as a flip, so the margin printed is
+one that the cell holds on a settled point.
+
+The 1 and 0 hold margins of a cell without mismatch agree at 0 C (742 and 742 mV at tt, 1.62 V) but not at
+105 C (867 and 961 mV), where they should agree within one bisection step (7.8 mV). Releasing the forcing
+source over 1e4 s instead of 1000 s gave the same two figures (`signoff sim` of a scratch copy of the bench,
+tt, 1.62 V, 0 and 105 C), so the difference does not come from the release. Removing trtol made 0 C worse
+and did not change 105 C. The cause was not found; the row takes the lesser of the two.
+
+### Figures of the cell as built
+Write margin at 1.62 V (`signoff sim signoff/puca.toml write_margin --corner C -j 2`), in mV:
+
+| Corner | 0 C | 105 C |
+|---|---|---|
+| tt | 860 | 761 |
+| ss | 835 | 793 |
+| ff | 889 | 921 |
+| fs | 810 | 842 |
+| sf | 914 | 942 |
+
+Crossings at 1.62 V, once each:
+
+| Run | Hold margin, no mismatch (mV) | Stored 1 / 0 (VDDA) | rail excursion after the write (mV) | Write margin (mV) | Write disturb |
+|---|---|---|---|---|---|
+| fs, 105 C | 953 / 953, settled | 0.993 / 0.0001 | 22 | 842 | kept, 0.4 uV lift |
+| sf, 0 C | 914 / 875, settled | 0.788 / 0.042 | 159 | 914 | kept, 1.1 mV lift |
+| ss, 105 C | 945 / 961, settled | 0.993 / 0.002 | 130 | 793 | kept |
+| ff, 0 C | 828 / 828, two unsettled trials | 0.899 / 0.001 | 153 | 889 | kept |
+
+The rail excursion in the crossing table is that of the write transient, before the settled half.
 
 ## Read path
+
+### Cold read at the slow NMOS corner
+column_read at fs, 1.62 V, 0 C read every fresh 1 as 0 (9 errors): the fresh 1 was 0.79 V, RBL stood at 1.39 V
+against VREF 1.28 V at the strobe, and the trim code found at 25 C could not serve the cold end, because at
+fs the cold discharge (0.17 V) was less than half the discharge at 25 C (0.81 V). The read device N9 was
+widened, and the reference string was moved down so that the window is set by the latch and not by the
+range of codes.
+
+A read discharges RBL through the two-device port of the selected cell (N10 gated by RWL on RBL,
+N9 gated by Q to VSS). N9 is 3 um wide in two fingers and N10 stays at 0.84 um, because N9's drain
+is the internal node RS and loads nothing, while each N10 drain is one of 16 on RBL. At this width a
+fresh 1 empties RBL before the strobe at every corner and end, so the 1 no longer sets the lower
+edge of the trim window. The lower edge is now where the NMOS input pair of the StrongARM stops
+resolving a bitline at VSS within the cycle (VREF about 0.73 V at tt, 25 C), and the upper edge is
+where the kickback on RBL brings a 0 within reach of VREF (about 0.15 V below the precharged RBL).
+Both edges lie inside the string's range at tt, so the window is not clipped there.
+
+The reference string has 36 equal res_high_po units (W 1 um, L 8.5 um, about 15 uA at 1.7 V) with
+32 taps at VDD (4 + code) / 36, from 0.111 to 0.972 VDD in steps of VDD/36 (47 mV at 1.7 V). The
+selector is a tree of transmission gates (PMOS 2 um, NMOS 1 um), because the taps below about
+0.55 VDD do not pass a PMOS-only switch at ss, 0 C. The nominal code is 20 (VREF 0.667 VDD), the trim code found at tt.
+
+Each sense amplifier buffers SAE locally with two inverters. In the macro and in the column
+benches one SAE net strobes 16 latches, and under mismatch the slow shared edge left some latches
+stuck at 1 (8 of the first 50 samples of column_mismatch read every 0 as 1, with 550 mV between
+RBL and VREF).
+
+| Parameter | Value |
+|---|---|
+| N9 / N10 | W 3 um (nf 2) / 0.84 um, L 0.15 um |
+| String | 36 units, taps at VDD (4 + code) / 36 |
+| Code step | VDD/36 |
+| Nominal code (code_nom) | 20 |
+| t_SAE | 4 ns (unchanged) |
+
+
+### Column and trim benches as hard as the macro
+
+The column benches (column_read, column_mismatch and the decks of the trim command) drive every
+read wordline through puca_wldrv from an active-low select buffered by sky130_fd_sc_hd__buf_2,
+and load each row with 30 fF of wire and one 12.6 um gate standing for the N10 gates of the other
+15 columns. VREF carries 15 more puca_sense instances strobed with the measured one, on a
+precharged bitline of their own. Write pulses are twpulse (15 ns) long.
+
+The trim sweeps exactly the two patterns of the production trim (all zeros read on every row, then
+all ones) at each code in one deck, and prints beside each code the highest RBL of a 1 and the
+lowest RBL of a 0 at the strobe. The end read-backs (1.62 and 1.78 V, 0 and 105 C) read rows 0, 7,
+8 and 15 in the two bounding backgrounds: a 0 under fifteen 1s read right after a 1 in the row
+above, and a fresh 1 under fifteen 0s written over a 0 in the cycle before. trim_margin_codes is
+the least distance of VREF from the RBL of the weakest 1 and the weakest 0 at the strobe over the
+end read-backs, in code steps. column_mismatch reads every row in the all-zeros pattern, every row as a 1 written over its 0 and read at once, and a 0 under fifteen 1s read right after a 1 in the row above at rows 8 and 0.
+
+Retention runs in the trim command at the trim code, hot (1.78 V, 105 C) and cold (1.62 V, 0 C),
+in three decks each with gmin at 1e-18: the writes of alternating rows ending in sleep bias, 1e4 s
+of sleep bias alone (Gear integration), and the wake with every row read twake later. One
+transient does not work: with tmax at a fraction of the sleep, ngspice's least step is larger than
+the 0.1 ns edges and the run stops with "timestep too small" at the first write, and with the
+default tmax (the 1 ns print step) the sleep takes 1e13 steps. Each deck starts from the stored
+levels at the end of the one before (.ic on Q, QB, X1 and X2 of every cell, released after the
+operating point), and every other node from the operating point of its bias. The trapezoidal rule
+rang by about 10 mV from step to step on the stored levels once the steps reached seconds, hence
+Gear in the sleep deck. retention_settle_mv is the larger of the change of any storage node between 5e3 and 1e4 s and
+its excursion outside the rails over that second half; the undershoot of a freshly written 0 below
+VSS as the write wordline falls to VNEG (about 0.28 V at 1.78 V, 105 C) is recovered within about
+10 ms and lies outside that window.
+
+
+### Read path attempts
+
+All figures come from `signoff sim` (continuous models).
+
+| Run | Corner and condition | Schematic | Figures |
+|---|---|---|---|
+| column_read, 20 ns cycle, 15 ns write pulse | fs, 0 C, 1.62 V | N9 0.84 um, string 0.60 to 0.99 VDD | 9 errors, fresh 1 0.775 V, RBL of the 1 1.392 V, VREF 1.276 V |
+| same | fs, 0 C, 1.62 V | N9 2 um | 0 errors, RBL of the 1 0.415 V |
+| same | fs, 0 C, 1.62 V | N9 3 um | 0 errors, RBL of the 1 0.007 V, fresh 1 0.785 V |
+| same | ss, 0 C, 1.62 V / sf, 105 C, 1.62 V | N9 3 um | RBL of the 1 0.000 V both |
+| same | fs, 0 C, 1.62 V | N9 4 um | RBL of the 1 0.001 V; N10 at 2 um changes nothing |
+| same, new string, code 15 | tt / fs, 0 C, 1.62 V | N9 3 um, string 0.11 to 0.97 VDD | 0 errors; access 4.01 / 4.40 ns; code_settle 207 / 230 ns |
+| column_read with drivers and VREF load, code 15 | fs, 0 C, 1.62 V | as above, 36 units of L 8.5 um | 0 errors, RBL of the 1 0.061 V, of the 0 1.655 V, access 4.53 ns, code_settle 267 ns, string 14.4 uA |
+| trim | tt | as above, no strobe buffer | first 12, last 27, code 19, window 16 codes, holes 0; ends 0 errors; trim_margin 11.74 codes (0 side, 1.566 V against VREF 1.036 V at 1.62 V, 0 C); retention 0 errors, settle 278 mV, drift 2.05 mV |
+| trim, read cycle 8 ns (was 10 ns), rows 0, 7, 8, 15 in the end read-backs | tt | as above, no strobe buffer | first 13, last 27, code 20, window 15 codes, holes 0; ends 0 errors; trim_margin 10.74 codes; retention 0 errors, settle 278 mV, drift 1.78 mV; 12.6 CPU-minutes in all |
+| read_access | ss | strobe buffer | access 4.15 ns at t_SAE (earliest strobe 0.69 ns, access there 0.97 ns), 6.3 CPU-minutes |
+| column_read | fs / tt | strobe buffer, code 19 | 0 errors; RBL of the 1 0.061 / 0.000 V, of the 0 1.655 / 1.737 V, VREF 1.037 / 1.088 V; access 3.93 / 3.82 ns; code_settle 267 / 243 ns; 39 / 51 CPU-seconds |
+| trim | fs | as above, no strobe buffer | passing codes 14 to 29 with a hole at 26 (a 0 read as 1 with 225 mV of margin), code 21, window 12 codes; ends at 1.62 V 0 C, 1.62 V 105 C and 1.78 V 0 C 0 errors (weakest 1 at 0.403 V, weakest 0 at 1.563 V, VREF 1.126 V at 1.62 V); stopped by the 10 minute limit at the last end |
+| column_mismatch, first 50 of 200 samples | tt | as above, no strobe buffer | 42 samples 0 errors, 8 samples 2 to 16 errors (every 0 read as 1), margin 11.6 to 11.8 codes |
+| column_mismatch, sample 22 | tt | strobe buffer in puca_sense | 0 errors (was 16), margin 11.66 codes |
+| column_mismatch, sample 22 | tt | no strobe buffer, load latches on a buffer of their own | 0 errors |
+
 
 ### Column bench too slow
 `.tran 20p` also caps the largest step of ngspice at 20 ps, and the column bench took 5 min 49 s. With
 `.tran 5n` it takes about 14 s with the same figures.
 
 ### Low taps of the reference did not settle at ss, 0 C
-The PMOS pass switches of the selector barely conduct below about 0.55 VDD. The string now spans 0.60 to
-0.9875 VDD in steps of VDD/80, and the switches are 2 um wide. A full-range code step still takes 1.7 us
-to settle to half a step at sf, which the controller must wait for.
+The PMOS pass switches of the first selector barely conducted below about 0.55 VDD, so the string was
+limited to 0.60 to 0.9875 VDD. That range clipped the trim window at tt and fs (first code 0, last 31), so
+the selector is now a tree of transmission gates and the string spans 0.111 to 0.972 VDD.
 
 ### Kickback through the input pair
 With a 2 um input pair the StrongARM kickback pulled a floating RBL down by about 150 mV. The pair was
@@ -101,10 +304,176 @@ was already closing. The periphery bench therefore samples the bitlines between 
 their release, and caught the race (32 errors) when the latches were made to open at CLK fall.
 
 ### Oxide stress at ff
-A wordline dipped 14 mV below VNEG at ff when the bitlines were released, so an oxide saw 1.993 V against
-the 1.98 V limit in the periphery bench, which feeds VNEG through 100 ohm with no decoupling. The top
-cell puts a 0.9 pF cap_mim_m3_1 on VNEG, and the write driver's final NMOS is long so that the release
-edge is slow.
+A wordline dipped 13 mV below VNEG at ff when the write bitlines were released, so an oxide saw 1.993 V
+against the 1.98 V limit in the periphery bench, which then fed VNEG through 100 ohm with no decoupling. The
+top cell carries a cap_mim_m3_1 of 30 um by 30 um on VNEG (about 1.8 pF at 2 fF/um2), and the periphery bench
+now carries the same instance. The wordline driver and the write driver were then redesigned against a
+stricter measure, as follows.
+
+### Oxide measure
+
+The periphery testbench prints `oxide_peak_v`, the largest value over every time point of the highest
+saved net minus the lowest saved net. The saved nets are VDD, VDDA, VNEG, the VNEG source, the control
+outputs (CLK, SLEEP, RD, WR, WEN, PRE_B, CLAMP, STREN), every wordline, write bitline, read bitline and
+decoder select, the inner nets of the 32 wordline drivers and 16 write drivers, and Q and QB of the 32
+cells of rows 7 and 8. Every device of the testbench has its terminals on these nets or on logic between
+them, so the figure bounds every gate oxide and junction. It is printed with `print` to ten digits,
+because `echo` keeps six and would show 1.980004 as 1.98. The testbench also prints the largest
+excursion above VDD (`oxide_above_vdd_mv`), the largest below the VNEG source (`oxide_below_vneg_mv`)
+and the time of the peak (`oxide_peak_ns`).
+
+The project row `oxide_peak` holds the figure to 1.98 V at every corner.
+
+At ff (1.78 V) VDD - VNEG is already 1.98 V, so the row allows no excursion at all: a net that rises
+1 mV above VDD while any wordline rests at VNEG, or a wordline that dips 1 mV below VNEG, breaks it.
+
+### Wordline driver
+
+The driver switches the wordline with narrow devices and then holds it with wide stacks that a small
+inverter (the wordline sense, output WLB) turns on once the wordline has crossed its threshold.
+
+| Device | W/L (um) | Nets (D G S B) | Role |
+|---|---|---|---|
+| MP1 | 0.42/0.15 | WL INB VDD VDD | rising edge |
+| MN1 | 0.42/0.15 | WL INB VNEG VNEG | falling edge |
+| MP3, MP2 | 4/0.15 each | PS INB VDD, WL WLB PS | holds the open wordline at VDD |
+| MN3, MN2 | 2/0.15 each | NS INB VNEG, WL WLB NS | holds the closed wordline at VNEG |
+| MP4, MN4 | 1/0.15, 0.42/0.15 | WLB WL VDD/VSS | wordline sense |
+
+MN1, MN2 and MN3 sit in the p-well on VNEG, isolated by deep n-well on VDD. In sleep INB is at VDD and WLB
+at VDD, so MP3 and MP2 are both off and only MP1 leaks from VDD.
+
+The slow edges matter to the cells. With the earlier inverter (MP1 2 um, MN1 1 um) the write wordline
+fell in 0.26 ns at ff, and the channel charge of the long access devices went into the storage node
+written to 0, which dipped to -0.212 V (row 7) and -0.226 V (row 8). With the narrow MN1 the wordline
+takes 0.62 ns to fall, the charge leaves through the bitline held at VSS, and the node dips to -0.170 V
+(scratch deck at ff, 105 C).
+
+### Write driver
+
+The final PMOS of each bitline (MP4, MP7) is now 0.42/0.5 um instead of 1/0.15 um, so a data edge
+is slower than 2.2 ns at ff (2.2 ns at L = 0.35 um in a scratch deck) instead of 0.53 ns. The open write wordline sees the rising bitlines through 16
+conducting access devices, and with the fast edge it was pushed 152 mV above VDD. The release edge was
+already slow (MN4, MN7 at L = 0.5 um). Both edges stay within the write timing: data 5 ns after the
+wordline opens, and 10 ns of data before it closes.
+
+### Overshoot shown by trapezoidal integration
+With the default trapezoidal method a decoder select rang to 97 mV above VDD when its wordline closed.
+With Gear's method (`.options method=gear`, as in the whole-macro testbenches) the same edge reaches
+11 mV, so the testbench now uses Gear.
+
+### The old figure watched the wordlines only
+The first measure was VDD minus the lowest wordline, 1.9934 V at ff. Over every saved net the same
+design reads 2.1355 V, set by the open write wordline above VDD when the data arrives.
+
+### STREN above VDD when SLEEP rises
+STREN drove nothing in the testbench and overshot VDD by 83 mV at ff and 196 mV at ss when SLEEP rose.
+In the macro it drives the 4 um foot switch of the reference string, which the testbench now carries.
+It still rose 81 mV above VDD at tt, because the rising SLEEP kicks the output through the input
+Miller capacitance before the NMOS pulls it down. STREN now comes from inv_1, whose smaller input
+capacitance kicks it less, and the tt figure fell from 1.980901 V to 1.979206 V.
+
+### Attempts
+
+| # | Design | Corner | oxide_peak_v | Above VDD (mV) | Below VNEG (mV) | Peak set by |
+|---|---|---|---|---|---|---|
+| 0 | first cut, old measure (wordlines only), no VNEG decoupling, trapezoidal | ff | 1.9934 | not measured | 13 | WWL at the release |
+| 1 | first cut, new measure, VNEG decoupling, Gear | ff | 2.1355 | 151.7 | 23.3 | open WWL8 when data arrives (254.8 ns) |
+| 2 | new wordline driver, write data edge at L = 0.5 um | ff | 2.0627 | 82.7 | 10.2 | STREN when SLEEP rises (580.1 ns) |
+| 2 | same | ss | 2.0160 | 196.0 | 16.9 | STREN when SLEEP rises (580.2 ns) |
+| 3 | as 2, MP4 of the wordline sense at 1 um, STREN loaded | ff | 2.0394 | 59.4 | 10.5 | PRE_B when CLK rises (50.5 ns) |
+| 3 | same | tt | 1.980901 | 80.9 | 11.2 | STREN when SLEEP rises (580.1 ns) |
+| 3 | same | ss | 1.920291 | 100.3 | 16.9 | STREN when SLEEP rises (580.2 ns) |
+| 4 | as 3, STREN from inv_1 | tt | 1.979206 | 79.2 | 11.2 | CLK from the testbench buffer (100.1 ns) |
+| 4 | same | ff | 2.039382 | 59.4 | 10.7 | PRE_B when CLK rises (50.5 ns) |
+
+Attempts 1 and 3 came from the same testbench, except for the STREN load; attempt 0 is the testbench as
+it was.
+
+### Why the row stays unmet at ff
+
+At ff the figure is 2.039382 V (attempt 4). The row leaves no room there, and every switching net
+overshoots its rail by some tens of millivolts through the capacitance of the device that drives it
+or of the device it faces. The largest excursions of attempt 3, listed from the saved vectors, are:
+
+| Net | tt, 1.7 V (mV) | ff, 1.78 V (mV, attempt 2) | Cause |
+|---|---|---|---|
+| STREN above VDD | 80.9 | 82.7 | SLEEP edge through the input capacitance (now inv_1) |
+| CLK, SLEEP above VDD | 79.2, 70.9 | 52.7, 47.8 | testbench input buffers with 100 ps edges |
+| CLAMP, WR, RD, PRE_B above VDD | 52.4, 47.7, 38.7, 41.2 | 37.4, below 36, below 36, 59.4 | control cells, same mechanism |
+| write driver DB above VDD | 41.0 | 44.6 | data inverter as D changes |
+| WLB above VDD | 35.2 | 54.0 | the rising wordline through MN4 and MP4 (MP4 widened in attempt 3) |
+| Q or QB above VDDA | 33.5 | 39.6 | the rising write wordline through the access device |
+| open WWL above VDD | 29.3 | below 36 | data bitlines rising through 16 open access devices |
+| NS, wordline below VNEG | 11.2 | 10.2 | INB falling through MN3, RBL clamped at sleep, bitline release |
+
+None of these comes from a single device that a size can remove. A net driven to a rail through an on
+resistance R moves past that rail by R times the coupled current, which is never zero. Slower edges and
+stiffer holds scale the excursions down, as the table of attempts shows (151.7 mV above VDD to 59.4 mV
+at ff), but none reaches zero. At tt, ss, fs and sf the supply is 1.7 or 1.62 V, the same excursions
+fit within the 80 or 160 mV left, and the row holds.
+
+The remaining ways to hold 1.98 V at 1.78 V lie outside these blocks:
+- VNEG could follow VDD so that VDD - VNEG stays below 1.98 V by a margin (for example -0.15 V at
+  1.78 V), which is a change to the locked corner parameter and to the rail that feeds VNEG;
+- the wordlines could rest at VSS while awake and reach VNEG only in sleep, where nothing switches. The
+  row on unselected wordlines (at most 0 mV) would then sit at its limit during every access.
+
+### Timing and function, attempt 3 and 4
+
+| Run | wwl_delay_ns | rwl_delay_ns | wl_close_ns | release_after_wl_ns | peak_unselected_mv | errors | cell_errors | periphery_current_ua |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.979 | 1.272 | 0.715 | 5.229 | -178.7 | 0 | 0 | 14.34 |
+| ff | 1.432 | 0.917 | 0.579 | 4.138 | -172.6 | 0 | 0 | 17.62 |
+| ss | 2.875 | 1.888 | 0.964 | 4.656 | -182.3 | 0 | 0 | 14.28 |
+| fs | 1.807 | 1.269 | 0.788 | 5.669 | -180.4 | 0 | 0 | 13.64 |
+| sf | 2.539 | 1.535 | 0.766 | 7.010 | -179.2 | 0 | 0 | 14.22 |
+
+The first cut read wwl_delay_ns 0.574, rwl_delay_ns 0.436 and periphery_current_ua 24.5 at ff. The
+wordlines now rise more slowly, and the read access time, which the read-access testbench takes from the
+rise of RWL, must be checked again with these drivers.
+
+### Sleep leakage of the drivers
+
+One driver with INB at VDD and its wordline at VNEG draws 15.0 nA from VDD at ff, 1.78 V, 105 C
+(gmin 1e-15, scratch deck on the continuous models), against 194 nA for the first cut, whose 2 um PMOS
+leaked straight into VNEG. The 32 drivers draw 0.48 uA instead of 6.2 uA, all of it from VDD.
+
+### Run time
+
+One periphery run at tt takes 163 to 181 s of CPU and at ff 162 to 172 s, with 1.4 GB peak memory
+(`/usr/bin/time` around `signoff sim`). The first cut took 123 s at ff, before Gear, the decoupling
+and the added vectors.
+
+### Crossing runs
+
+These runs cross the process with the other temperature, and ff with the low supply. They are not rows
+of the sign-off. Every run is of attempt 4, made with
+`signoff sim signoff/puca.toml periphery --corner C --at temp=T [--at vdd=1.62]`.
+
+| Run | oxide_peak_v | Above VDD (mV) | Below VNEG (mV) | Peak at (ns) | errors | cell_errors |
+|---|---|---|---|---|---|---|
+| fs, 105 C | 1.894795 | 74.8 | 7.7 | 100.1 | 0 | 0 |
+| sf, 0 C | 1.906008 | 53.9 | 82.2 | 588.2 | 0 | 0 |
+| ss, 105 C | 1.887515 | 67.5 | 8.4 | 100.1 | 0 | 0 |
+| ff, 0 C, 1.62 V | 1.930643 | 67.8 | 76.1 | 600.1 | 0 | 0 |
+
+At the corners, attempt 4 reads 1.979206 V at tt, 2.039382 V at ff, 1.908903 V at ss and 1.884029 V at
+sf. Attempt 3 read 1.9177 V at fs, with its peak on CLK at 100.1 ns, away from the SLEEP edge.
+
+### Write driver stack node below VSS when cold
+Cold, the series node WBLB_S (and WBL_S) of a write driver whose data device is off dips 96 mV below VNEG
+(-0.296 V at ff, 0 C, 1.62 V, attempt 3) when WEN falls. MN6 couples the falling WEN into a node that nothing
+holds, and at 0 C the junctions do not pull it back within the cycle. At 1.62 V the figure still holds,
+but the same kick at 1.78 V would put about 2.08 V across MN5. Swapping the order of the stack does not
+remove it, because the node then floats under the data device instead; a small NMOS from the node to
+VSS gated by WEN inverted, or a single gated inverter, would hold it and has not been tried yet.
+
+### The same measure on the whole macro
+The macro bench takes the same figure over the same groups of nets under the top cell (the rails, CLK,
+SLEEP, the control outputs, every select, wordline and bitline at both ends, the inner nets of the 32
+wordline drivers and 16 write drivers, and Q and QB of all 256 cells), about 900 saved vectors in all, and
+prints it as macro.oxide_peak_v for the row oxide_peak_macro.
 
 ## Simulation time
 
