@@ -148,3 +148,108 @@ row or run that covers it. Cases found later in simulation are in the design not
        step in 1.71 us at sf. The controller must wait t_code after each change, and the model must
        settle VREF.
      - row ``code_settle`` (column_read bench, every corner); trim controller and model (not built yet)
+   * - R17
+     - A written cell left 1e4 s in sleep bias loses its bit at 105 C (flips at ss, 1.78 V; Q and QB
+       equal at tt and sf): MP1's p+ source in its VSS n-well is forward-biased by X1 and clamps it.
+     - serious
+     - MP1 sits in an n-well of its own tied to X1 and is of minimum length, MP2 is 6 um wide. Five
+       attempts are recorded in the design notes.
+     - rows ``cell_kept_hot``, ``cell_kept_cold``, ``stored_one``, ``stored_zero``, ``retention_long``,
+       ``hold_margin``, ``write_margin``
+   * - R18
+     - The slow-NMOS corner reads every 1 as 0 when cold (column_read at fs, 1.62 V, 0 C: 9 errors, RBL
+       1.314 V against VREF 1.276 V).
+     - serious
+     - N9 is 3 um wide in two fingers, so a fresh 1 empties RBL before the strobe at every corner and
+       end; the string spans 0.111 to 0.972 VDD through a transmission-gate selector.
+     - ``column_read`` at every corner (errors and RBL of the fresh 1 printed); ``post_trim_ends``;
+       ``retention_long`` (a settled 1 read cold)
+   * - R19
+     - The trim window is clipped by the code range (first 0, last 31 at tt and fs), so the code is the
+       middle of the range and not of a measured window.
+     - serious
+     - The string was moved down, so at tt both edges of the window lie inside the range. The trim prints
+       RBL of the weakest 1 and 0 at the strobe beside every code.
+     - ``trim`` (its log), ``trim_window``, ``trim_code_nominal``
+   * - R20
+     - The stored levels and the standby figure rest on a last point that jumps (a collapse at 9998.25 s
+       at sf, 1.78 V, 25 C).
+     - serious
+     - Gear integration, bounded steps and readings on forced time points; every static bench compares
+       its last point with the one at half its time and checks the rails over that half.
+     - ``stored_levels_settled``, ``standby_settled``, ``standby_cells_kept``, ``retention_settled``,
+       ``retention_1v2_settled``
+   * - R21
+     - The hold margin depends on how fast the forcing source is released (328 and 227 mV over 1 s,
+       438 and 438 mV over 1000 s).
+     - serious
+     - The source is released over 1000 s, and a trial that has not settled counts as a flip. At
+       105 C the 1 and 0 margins still differ by 94 mV without mismatch, also with a release over 1e4 s;
+       the cause is not found and the row takes the lesser.
+     - ``hold_margin`` (``unsettled_trials`` printed); design notes
+   * - R22
+     - No row holds the oxide limit: a wordline dips to -213 mV at ff when the bitlines are released.
+     - serious
+     - A wordline driver with narrow edge devices and hold stacks, slower write-data edges, STREN from a
+       smaller cell and the macro's VNEG capacitor in the periphery bench. The bound over every saved
+       net still reaches 2.039 V at ff (1.979 V at tt); at 1.78 V the limit leaves no room for any
+       overshoot, and the analysis is in the design notes.
+     - ``oxide_peak`` (periphery bench), ``oxide_peak_macro``, both pending at ff
+   * - R23
+     - CI took 252.5 CPU-minutes of ngspice against a cap of 200, with five whole-macro runs at once.
+     - serious
+     - See R28.
+     - CI's table of wall time, CPU time and peak memory of each bench
+   * - R24
+     - The planted circuit fault aims at write_margin, which already failed.
+     - moderate
+     - write_margin is now met at every corner (at least 761 mV), and the fault (the write wordline
+       label of one half moved to the read wordline) brings it to 0 mV at tt, 105 C.
+     - ``[[fault]]`` on ``write_margin``
+   * - R25
+     - The column and trim benches drive RWL from a PWL source through 300 ohm and hang one latch on
+       VREF, so they are easier than the macro.
+     - moderate
+     - RWL comes through puca_wldrv from a buffered select with the row's load, and VREF carries 15 more
+       sense amplifiers strobed together in column_read and the trim. The mismatch run leaves those 15
+       out, because their kickback is the same in every sample.
+     - ``column_read``, ``trim``, ``read_access`` (rows 7 and 8 through the driver)
+   * - R26
+     - The trim reads only all zeros and all ones, never a 0 under fifteen 1s or a 1 under fifteen 0s.
+     - moderate
+     - The end read-backs read rows 0, 7, 8 and 15 in both bounding backgrounds; the mismatch run reads a
+       fresh 1 in every row and a 0 under fifteen 1s at rows 8 and 0.
+     - ``post_trim_ends``, ``trim_margin``, ``post_trim_mismatch``
+   * - R27
+     - retention_1v2 holds 1.2 V for 20 us while the storage nodes take up to 1e4 s to settle.
+     - moderate
+     - The retention at 1.2 V runs on the critical column through 1e4 s of sleep bias at 1.2 V, as the
+       long retention does.
+     - ``retention_1v2``, ``retention_1v2_settled``
+   * - R28
+     - The CI budget cannot be met by trimming at the end: the caps add up to about 147 CPU-minutes before
+       several benches.
+     - serious
+     - A measured table of every bench in the design notes; standby on puca_array with its drivers,
+       retention on the critical column, the macro saving only what it measures and stopping the clock
+       through most of t_wake. The total still exceeds 150 CPU-minutes (design notes), and the budget
+       is listed as unmet.
+     - CI's table of each bench; ``ci_budget`` in the pending list
+   * - R29
+     - The cell is closed on a 5.5 by 4.5 um geometry that drawing it will change.
+     - serious
+     - Junction areas and perimeters from the contact rules, three n-wells a cell, and a pitch of 11.0 by
+       6.4 um in the wire loads. No well diode in the cell; its capacitance was not simulated.
+     - every cell, column and trim row on that geometry
+   * - R30
+     - A row on the window's edges would be met by construction.
+     - serious
+     - trim_margin holds VREF at the trim code at least one code step above RBL of the weakest 1 and below
+       RBL of the weakest 0 at the strobe at every end read-back.
+     - ``trim_margin`` at every corner
+   * - R31
+     - A sweep with extra backgrounds is not the production trim.
+     - serious
+     - The sweep reads exactly all zeros, then all ones, at every code; the bounding backgrounds are read
+       only in the end read-backs and the mismatch run.
+     - ``trim``, ``post_trim_ends``

@@ -10,7 +10,8 @@ set out [file join [file dirname [info script]] .. xschem puca_ref.sch]
 set res_w 1
 set res_l 8.5
 set res_bottom 4
-set res_top 1
+# three units above the top tap keep it 0.08 VDD under a precharged 0, where the latch stops deciding
+set res_top 3
 set taps 32
 set levels 5
 set switch_pw 2

@@ -61,8 +61,8 @@ set write_low 2.0
 set tstart 2.0
 set rows 16
 set codes 32
-# taps of the reference at vdd * (4 + code) / 36
-set step_fraction [expr {1.0 / 36}]
+# taps of the reference at vdd * (4 + code) / 38
+set step_fraction [expr {1.0 / 38}]
 
 # trim, end and retention conditions
 set trim_temp 25
