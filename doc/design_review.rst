@@ -161,7 +161,7 @@ row or run that covers it. Cases found later in simulation are in the design not
        1.314 V against VREF 1.276 V).
      - serious
      - N9 is 3 um wide in two fingers, so a fresh 1 empties RBL before the strobe at every corner and
-       end; the string spans 0.111 to 0.972 VDD through a transmission-gate selector.
+       end; the string spans 0.105 to 0.921 VDD through a transmission-gate selector.
      - ``column_read`` at every corner (errors and RBL of the fresh 1 printed); ``post_trim_ends``;
        ``retention_long`` (a settled 1 read cold)
    * - R19

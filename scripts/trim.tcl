@@ -619,7 +619,10 @@ if {$mode eq ""} {
 # other node starts from the operating point of its bias, as it would after a few ns.
 set write_plan [sequence [retention_cycles] $tstart]
 set write_stop [expr {([dict get $write_plan stop] + 2.0) * 1e-9}]
-set write_end [expr {$write_stop + 20e-9}]
+# the write deck runs on for 2 us, so that the inner nodes have left the write transient before the
+# sleep deck takes them over: handed over 20 ns after the writes, the 0-rows of the column lost their
+# state in the sleep deck at ss and fs, 1.78 V, 105 C, while a cell written in one transient kept it
+set write_end [expr {$write_stop + 2e-6}]
 set read_plan [sequence [retention_reads] 0]
 set reads [dict get $read_plan reads]
 set wake_at 5e-9
@@ -680,7 +683,7 @@ foreach end $retention_ends {
     set name "retention_${label}_write"
     write_deck [file join $workdir $name.spice] "puca critical column retention writes, $vdd V, $temp C" \
         $temp $vdd $trim [column_netlist [retention_sources write $write_plan $read_plan $write_stop 1 0]] \
-        $saves "tran 1n [seconds $write_end]\n[stored_commands $write_end]\n[read_commands none {}]" \
+        $saves "tran 1n [seconds $write_end] 0 10n\n[stored_commands $write_end]\n[read_commands none {}]" \
         "gmin=1e-18"
     set text [run_deck $name $temp $vdd]
     set ic [stored_levels $name $text $vdd]

@@ -3,7 +3,7 @@
 .param tedge = 100p
 .param tsae = 4n
 .param twake = 1u
-.param code_nom = 20
+.param code_nom = 22
 .param twpulse = 15n
 .param twdata = 5n
 * least time from the rising edge of a write to SLEEP rising

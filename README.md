@@ -75,12 +75,13 @@ whole-macro runs take 120 of them), and the whole CI run 57 minutes of wall time
 |---|---|
 | `make` | netlists every xschem leaf into `build/xschem/`, then runs the whole-macro bench at tt and prints each word written and read |
 | `make check` | runs `signoff run` on every configuration in `signoff/` |
-| `make test` | runs the project's own tests (the trim window computation) |
+| `make test` | runs the project's own tests (the trim window and margin computation, the CI time summary) |
 
 `bash .ci/run` is what CI runs: it installs what is missing, builds everything from source, runs
-`make test` and then `make check`, and prints the wall and CPU time of each bench. For that it puts
-`.ci/bin/ngspice` first on PATH, a script that runs the installed ngspice unchanged and records the time
-of each run in its run folder; `scripts/ci_times.tcl` adds them up by bench.
+`make test` and then `make check`, and prints the wall time, CPU time and peak memory of each bench. For
+that it puts `.ci/bin/ngspice` first on PATH, a script that runs the installed ngspice unchanged under GNU
+time and records each run in its run folder; `scripts/ci_times.tcl` adds them up by bench and bounds the
+memory that the runs held at once.
 
 ## Tools
 
@@ -101,8 +102,8 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. While r
 |---|---|
 | `xschem/` | leaf schematics (puca_halfcell, puca_bitcell, puca_decoder, puca_wldrv, puca_wrdrv, puca_sense, puca_ref, puca_ctrl) and the scripts that type out the regular ones |
 | `spice/` | levels above the leaves, typed out by `scripts/gen_netlists.tcl`: puca_array, puca_wires (estimated wire loads), puca (the top) |
-| `benches/` | ngspice testbenches; the whole-macro ones are typed out by `scripts/gen_benches.tcl`; `benches/include/timing.spice` holds every timing constant |
-| `scripts/` | generators, the trim command and the CI time summary |
+| `benches/` | ngspice testbenches; the whole-macro ones and the array standby bench are typed out by `scripts/gen_benches.tcl`; `benches/include/timing.spice` holds every timing constant |
+| `scripts/` | generators, the critical-column command (`scripts/trim.tcl`: the trim with its end read-backs and retention, the mismatch run, the retention at 1.2 V) and the CI time summary |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the project's own tests, their cases and the planted faults |
 | `doc/` | design review table and design notes |

@@ -198,10 +198,10 @@ resolving a bitline at VSS within the cycle (VREF about 0.73 V at tt, 25 C), and
 where the kickback on RBL brings a 0 within reach of VREF (about 0.15 V below the precharged RBL).
 Both edges lie inside the string's range at tt, so the window is not clipped there.
 
-The reference string has 36 equal res_high_po units (W 1 um, L 8.5 um, about 15 uA at 1.7 V) with
-32 taps at VDD (4 + code) / 36, from 0.111 to 0.972 VDD in steps of VDD/36 (47 mV at 1.7 V). The
+The reference string has 38 equal res_high_po units (W 1 um, L 8.5 um, about 14 uA at 1.7 V) with
+32 taps at VDD (4 + code) / 38, from 0.105 to 0.921 VDD in steps of VDD/38 (45 mV at 1.7 V). The
 selector is a tree of transmission gates (PMOS 2 um, NMOS 1 um), because the taps below about
-0.55 VDD do not pass a PMOS-only switch at ss, 0 C. The nominal code is 20 (VREF 0.667 VDD), the trim code found at tt.
+0.55 VDD do not pass a PMOS-only switch at ss, 0 C. The nominal code is 22 (VREF 26/38 = 0.684 VDD), the trim code found at tt.
 
 Each sense amplifier buffers SAE locally with two inverters. In the macro and in the column
 benches one SAE net strobes 16 latches, and under mismatch the slow shared edge left some latches
@@ -211,9 +211,9 @@ RBL and VREF).
 | Parameter | Value |
 |---|---|
 | N9 / N10 | W 3 um (nf 2) / 0.84 um, L 0.15 um |
-| String | 36 units, taps at VDD (4 + code) / 36 |
-| Code step | VDD/36 |
-| Nominal code (code_nom) | 20 |
+| String | 38 units, taps at VDD (4 + code) / 38 |
+| Code step | VDD/38 |
+| Nominal code (code_nom) | 22 |
 | t_SAE | 4 ns (unchanged) |
 
 
@@ -271,6 +271,26 @@ All figures come from `signoff sim` (continuous models).
 | column_mismatch, sample 22 | tt | no strobe buffer, load latches on a buffer of their own | 0 errors |
 
 
+### A hole at the top of the trim window
+With the string of 36 units (top tap 0.972 VDD) the trim at tt found codes 13 to 31 passing with a hole at
+code 30 (a 0 read as 1 with VREF 41 mV under the bitline of the 0), and code 31 passed the 0 with VREF
+6 mV above that bitline, where the latch no longer decides by the input difference. The midpoint then
+followed a pass that the circuit cannot be relied on for. Two more units above the top tap keep every tap
+at least 0.08 VDD under a precharged 0. The trim of the 38-unit string (`signoff sim signoff/puca.toml trim
+--corner C`, schematic):
+
+| Corner | First, last | Code | Window | Holes | Ends errors | trim_margin (codes) | Retention hot, cold (bits) |
+|---|---|---|---|---|---|---|---|
+| tt | 14, 31 | 22 | 18 | 0 | 0 | 10.74 | 0, 0 |
+| ss | 14, 31 | 22 | 18 | 0 | 0 | 8.33 | 8, 0 |
+| ff | 13, 31 | 22 | 19 | 0 | 0 | 10.85 | 0, 0 |
+| fs | 15, 31 | 23 | 17 | 0 | 0 | 5.10 | 7, 0 |
+| sf | 13, 28 | 20 | 16 | 0 | 0 | 12.87 | 0, 0 |
+
+The last passing code is the top of the range at four corners, so the upper edge of the window there is
+the range and not the read; the lower edge, set by the latch near 0.80 V, moves by two codes over the
+corners. The nominal code follows the trim at tt and is 22.
+
 ### Column bench too slow
 `.tran 20p` also caps the largest step of ngspice at 20 ps, and the column bench took 5 min 49 s. With
 `.tran 5n` it takes about 14 s with the same figures.
@@ -278,7 +298,7 @@ All figures come from `signoff sim` (continuous models).
 ### Low taps of the reference did not settle at ss, 0 C
 The PMOS pass switches of the first selector barely conducted below about 0.55 VDD, so the string was
 limited to 0.60 to 0.9875 VDD. That range clipped the trim window at tt and fs (first code 0, last 31), so
-the selector is now a tree of transmission gates and the string spans 0.111 to 0.972 VDD.
+the selector is now a tree of transmission gates and the string spans 0.105 to 0.921 VDD.
 
 ### Kickback through the input pair
 With a 2 um input pair the StrongARM kickback pulled a floating RBL down by about 150 mV. The pair was
@@ -519,3 +539,34 @@ fingers (1.16 um2, 9.16 um): about 14 pA of each half's 37 pA. In that run both 
 the array current of the standby bench moved by less than 1% from 10 ms to 1e4 s. Moving the VDDA side of N2 to the shared middle diffusion
 halves that junction but doubles the one on X2, which sets the stored 1, so it waits for the next sizing
 pass of the cell together with the stored-level rows.
+
+### CPU time and memory of every bench
+The table gives one run of each bench as measured through `signoff sim` on the schematic with the CI timing
+script on PATH, on the working tree of this revision, with up to nine runs sharing the eight cores (so the CPU
+times are inflated by contention), and the runs that the sign-off makes of it. CI prints the same figures
+for its own run.
+
+| Bench | CPU of one run (s) | Peak memory (GB) | Runs in CI | CPU-minutes in CI |
+|---|---|---|---|---|
+| macro | 1659 to 1744 (fs, tt; before device bypass) | 3.84 | 5 | about 140 |
+| active_current | not rerun; 330 in the CI run of the previous revision | about 3.8 | 1 | 5.5 |
+| standby (array, 1e4 s twice) | 410 | 2.9 | 2 | 14 |
+| periphery | 162 to 181 | 1.4 | 5 | 14 |
+| hold_margin | 1.8 | 0.04 | 400 | 12 |
+| write_margin | 25 to 320 | 0.05 | 10 | 10 |
+| stored_levels | 2.5 | 0.05 | 25 | 1 |
+| write_disturb | 1.1 | 0.05 | 5 | 0.1 |
+| trim (sweep, end read-backs, retention) | 1117 (tt) | 0.82 | 5 | about 93 |
+| column_mismatch | 25 | 0.51 | 200 | 83 |
+| column_read | 57 to 72 | 0.82 | 5 | 5 |
+| read_access | 464 | 2.75 | 1 | 8 |
+| retention (1.2 V) | 64 | 0.82 | 1 | 1 |
+| fault on write_margin | as write_margin | 0.05 | 10 | 10 |
+
+The total comes to about 400 CPU-minutes, against the budget of 150, and five whole-macro runs at once
+hold about 19 GB, against 12 GB. JOBS stays at 5, which the machine's 24 GB allows and which keeps the
+wall time of CI near 80 minutes on eight cores; on two cores the run would not finish within CI's 120
+minutes. The largest items are the whole-macro runs, whose memory is the expansion of the PDK's device
+subcircuits (about 0.75 MB a device), the mismatch run with the column's 1000 devices at about 9 ms a
+time point, and the trim sweep with the 15 other latches on VREF. The budget is listed as unmet in the
+pending list.
