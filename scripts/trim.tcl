@@ -193,13 +193,19 @@ proc sequence {cycles start} {
     return $plan
 }
 
-# the two patterns of the production trim
-proc sweep_cycles {} {
+proc all_rows {} {
     global rows
     set all {}
     for {set row 0} {$row < $rows} {incr row} {
         lappend all $row
     }
+    return $all
+}
+
+# the two patterns of the production trim
+proc sweep_cycles {} {
+    global rows
+    set all [all_rows]
     set cycles {}
     foreach data {0 1} {
         lappend cycles [list write $all $data]
@@ -216,10 +222,7 @@ proc sweep_cycles {} {
 set bounding_rows {0 7 8 15}
 proc bounding_cycles {} {
     global rows bounding_rows
-    set all {}
-    for {set row 0} {$row < $rows} {incr row} {
-        lappend all $row
-    }
+    set all [all_rows]
     set cycles [list [list write $all 1]]
     foreach row $bounding_rows {
         set above [expr {($row + $rows - 1) % $rows}]
@@ -237,10 +240,7 @@ proc bounding_cycles {} {
 # read right after a 1 in the row above, at both ends of the column.
 proc mismatch_cycles {} {
     global rows
-    set all {}
-    for {set row 0} {$row < $rows} {incr row} {
-        lappend all $row
-    }
+    set all [all_rows]
     set cycles [list [list write $all 0]]
     for {set row 0} {$row < $rows} {incr row} {
         lappend cycles [list read $row 0]
