@@ -46,8 +46,8 @@ row or run that covers it. Cases found later in simulation are in the design not
    * - R5
      - Diffusion leakage on Q outweighs the restoring leakage of N2 at 105 C, so a stored 1 sags.
      - serious
-     - Q carries one shared n+ diffusion, N2 has two fingers on one source, and MP1 sits in an n-well
-       at VSS. The stored 1 still sags to 0.3 to 0.7 VDDA at 105 C (see the design notes).
+     - Q carries one shared n+ diffusion, MP1 sits in an n-well of its own on X1, and the p+ of a 6 um
+       MP2 balances the n+ leakage of Q and X2 (see R17 and the design notes).
      - rows ``stored_one`` and ``stored_zero`` at every process, 25 and 105 C, 1.62 and 1.78 V;
        ``hold_margin``
    * - R6
@@ -61,7 +61,7 @@ row or run that covers it. Cases found later in simulation are in the design not
      - Column benches with bench-driven wordlines, one trim per corner with its read-backs inside the
        same command, faults aimed at short rows, and a cap of 200 CPU-minutes.
      - CI prints the wall and CPU time of each bench, recorded for every ngspice run. The run of
-       2026-12-24 took 255.7 CPU-minutes, over the cap; the whole-macro benches take 120 of them
+       2026-12-24 took 255.7 CPU-minutes, over the cap; see R28 for the budget that followed
    * - R8
      - Read access taken at the bench's own strobe measures the bench, not the read path.
      - moderate
@@ -89,9 +89,9 @@ row or run that covers it. Cases found later in simulation are in the design not
    * - R12
      - The standby split was wrong by a factor of about 1.5.
      - moderate
-     - Target 10 nA. The standby bench prints the array current beside 256 times the current of a
-       single cell. The array is at 24.2 nA at ff, above the 20 nA limit (see the design notes), and
-       the row is pending.
+     - Target 10 nA. The standby bench, on puca_array with its drivers and clamps in sleep, prints the
+       array current beside 256 times the current of a single cell; they agree within 0.1 % (8.76 and
+       8.76 nA at ff, 1.78 V, 105 C, schematic).
      - ``standby.single_times_256``
    * - R13
      - The first trim definition was not the one the specification gives.
