@@ -495,6 +495,14 @@ SLEEP, the control outputs, every select, wordline and bitline at both ends, the
 wordline drivers and 16 write drivers, and Q and QB of all 256 cells), about 900 saved vectors in all, and
 prints it as macro.oxide_peak_v for the row oxide_peak_macro.
 
+## Crossing runs
+
+The shortest bench of each block was run once outside CI at the crossings of process and temperature that
+the corners do not hold (slow NMOS hot, fast NMOS cold, ss at 105 C, ff at 0 C and 1.62 V). The cell's are in
+"Figures of the cell as built" and the periphery's under "Crossing runs" of the driver notes; no case failed
+there. The column read, the trim and the reference string against its switches at res high and res low were
+not run at the crossings, and neither was the array standby bench; they are still to be run.
+
 ## Simulation time
 
 ### Whole-macro benches past their time-out
