@@ -203,9 +203,11 @@ row or run that covers it. Cases found later in simulation are in the design not
    * - R24
      - The planted circuit fault aims at write_margin, which already failed.
      - moderate
-     - write_margin is now met at every corner (at least 761 mV), and the fault (the write wordline
-       label of one half moved to the read wordline) brings it to 0 mV at tt, 105 C.
-     - ``[[fault]]`` on ``write_margin``
+     - The cell's own runs met write_margin at every corner (at least 761 mV), and the fault (the
+       write wordline label of one half moved to the read wordline) brings it to 0 mV at tt, 105 C. With
+       N9 of the read port at 3 um the sign-off run gives 305.7 mV at ss, 105 C, so the fault stays
+       pending with its row.
+     - ``[[fault]]`` on ``write_margin``, pending
    * - R25
      - The column and trim benches drive RWL from a PWL source through 300 ohm and hang one latch on
        VREF, so they are easier than the macro.

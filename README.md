@@ -35,39 +35,42 @@ pfet_01v8 only.
 
 ## Results
 
-The table gives each row of the specification as measured by the sign-off run of CI on the schematic
-(`signoff run signoff/puca.toml`, report in `build/signoff/puca/`). Figures are worst over the corners
-and samples of the row. No figure here comes from an extracted layout or from a model yet.
-
-Run: `bash .ci/run` on a clean clone of commit d4908f5, 2026-12-24 (signoff 1.6c);
-all figures from the schematic with estimated wire loads.
+The table gives each row as measured by the sign-off run of CI on the schematic (`bash .ci/run` on a clean
+clone of commit c44423d, 2026-12-24, signoff 1.6c, report in `build/signoff/puca/`), worst over the corners
+and samples of the row. No figure comes from an extracted layout or from a model yet. The commits after
+c44423d change only documents, the pending list, the wording of two rows and one procedure of the column
+command that builds the same cycle lists.
 
 | Row | Limit | Figure, worst case | Where | State |
 |---|---|---|---|---|
 | function_typical | 0 bits | 0 bits | tt | met |
 | function | 0 bits | 0 bits | every corner | met |
-| array_standby | at most 20 nA | 24.2 nA | ff, 1.78 V, 105 C | missed, pending |
-| supply_current | at most 100 uA | 33.4 uA | tt, 1.7 V, 25 C | met |
-| read_access | at most 5 ns | 3.94 ns | ss, 1.62 V, 0 C | met |
-| trim_window | at least 6 codes | 32 codes | every corner, 25 C, 1.7 V | met |
-| post_trim_ends | 0 bits | 16 bits | fs, read-back at 1.62 V, 0 C | missed, pending |
+| array_standby | at most 20 nA | 8.76 nA | ff, 1.78 V, 105 C | met |
+| supply_current | at most 100 uA | 34.7 uA | tt, 1.7 V, 25 C | met |
+| read_access | at most 5 ns | 2.67 ns | ss, 1.62 V, 0 C | met |
+| trim_window | at least 6 codes | 16 codes | sf, 25 C, 1.7 V | met |
+| post_trim_ends | 0 bits | 0 bits | every corner | met |
 | post_trim_mismatch | 0 bits | 0 bits | tt, 200 samples | met |
-| hold_margin | at least 300 mV | 86 mV | tt, 1.62 V, 105 C, 200 samples | missed, pending |
-| write_margin | at least 400 mV | 345 mV | ss, 1.62 V, 105 C | missed, pending |
+| hold_margin | at least 300 mV | 430 mV | tt, 1.62 V, 0 C, sample 199 | met |
+| write_margin | at least 400 mV | 305.7 mV | ss, 1.62 V, 105 C | missed, pending |
 | retention_1v2 (stretch) | 0 bits | 0 bits | tt | met |
-| standby_typical (stretch) | at most 1 nA | 0.005 nA | tt | met |
-| stored_one (project) | at least 0.9 VDDA | -0.36 VDDA (a level outside the rails, not trusted; 0.68 VDDA at best) | sf, 1.78 V, 25 C | missed, pending |
-| stored_zero (project) | at most 0.1 VDDA | 1.37 VDDA | sf, 1.78 V, 25 C | missed, pending |
+| standby_typical (stretch) | at most 1 nA | 0.092 nA | tt | met |
+| stored_one, stored_zero (project) | at least 0.9, at most 0.1 VDDA | 0.927, 0.065 VDDA | sf, 25 C, 1.78 V | met |
+| cell_kept_hot, cell_kept_cold (project) | 0 cells | 0 | every corner | met |
 | write_disturb (project) | 0 cells | 0 | every corner | met |
-| unselected_wordlines (project) | at most 0 mV | -169.5 mV | ff | met |
+| trim_margin (project) | at least 1 code | 5.1 codes | fs | met |
+| trim_holes, trim_code_nominal (project) | 0 codes; code 22 | 0; 22 | every corner; tt | met |
+| retention_long (project) | 0 bits | 5 bits | fs, hot retention (1.78 V, 105 C) | missed, pending |
+| settled-point rows (project) | 5 mV or 1 % | 0.43 mV, 0.51 % | ff; tt | met |
+| unselected_wordlines (project) | at most 0 mV | -172.7 mV | ff | met |
 | late_inputs_and_sleep (project) | 0 bits | 0 | every corner | met |
-| code_settle (project) | at most 2000 ns | 1714 ns | sf | met |
-| trim_holes, trim_code_nominal (project) | 0 codes; code 15 | 0; 15 | every corner; tt | met |
+| oxide_peak, oxide_peak_macro (project) | at most 1.98 V | 2.039 V | ff | missed, pending |
+| code_settle (project) | at most 2000 ns | 326 ns | ss | met |
 
 The model, the trim-search controller and the drawn array are not built yet; their rows are in
-`signoff/pending`, and the run ends SIGNOFF OPEN. The planted fault (a write wordline label moved to
-the read wordline) is pending too: it aims at write_margin, which already fails at ss, 105 C. The sign-off run took 255.7 CPU-minutes of ngspice (the 200 CPU-minute budget of CI is exceeded; the five
-whole-macro runs take 120 of them), and the whole CI run 57 minutes of wall time with five runs at once.
+`signoff/pending` with the rows missed above, and the run ends SIGNOFF OPEN. The planted fault aims at
+write_margin and is pending with it. The sign-off run took 369 CPU-minutes of ngspice against a budget of
+150, and 79 minutes of wall time with five runs at once.
 
 ## Use
 

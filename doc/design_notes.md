@@ -549,32 +549,30 @@ halves that junction but doubles the one on X2, which sets the stored 1, so it w
 pass of the cell together with the stored-level rows.
 
 ### CPU time and memory of every bench
-The table gives one run of each bench as measured through `signoff sim` on the schematic with the CI timing
-script on PATH, on the working tree of this revision, with up to nine runs sharing the eight cores (so the CPU
-times are inflated by contention), and the runs that the sign-off makes of it. CI prints the same figures
-for its own run.
+`bash .ci/run` on a clean clone of commit c44423d took 79 minutes of wall time, 369 CPU-minutes of ngspice,
+and held at most 19.6 GB in ngspice runs at once (the bound printed by CI). Its table, by bench and summed
+over corners, samples and the fault:
 
-| Bench | CPU of one run (s) | Peak memory (GB) | Runs in CI | CPU-minutes in CI |
-|---|---|---|---|---|
-| macro | 1659 to 1744 (fs, tt; before device bypass) | 3.84 | 5 | about 140 |
-| active_current | not rerun; 330 in the CI run of the previous revision | about 3.8 | 1 | 5.5 |
-| standby (array, 1e4 s twice) | 410 | 2.9 | 2 | 14 |
-| periphery | 162 to 181 | 1.4 | 5 | 14 |
-| hold_margin | 1.8 | 0.04 | 400 | 12 |
-| write_margin | 25 to 320 | 0.05 | 10 | 10 |
-| stored_levels | 2.5 | 0.05 | 25 | 1 |
-| write_disturb | 1.1 | 0.05 | 5 | 0.1 |
-| trim (sweep, end read-backs, retention) | 1117 (tt) | 0.82 | 5 | about 93 |
-| column_mismatch | 25 | 0.51 | 200 | 83 |
-| column_read | 57 to 72 | 0.82 | 5 | 5 |
-| read_access | 464 | 2.75 | 1 | 8 |
-| retention (1.2 V) | 64 | 0.82 | 1 | 1 |
-| fault on write_margin | as write_margin | 0.05 | 10 | 10 |
+| Bench | Runs | CPU (s) | Peak memory of one run (MB) |
+|---|---|---|---|
+| macro | 5 | 6369 | 4013 |
+| trim (sweep, end read-backs, retention) | 55 | 5427 | 840 |
+| column_mismatch | 200 | 5380 | 518 |
+| standby | 2 | 966 | 3163 |
+| periphery | 5 | 796 | 1383 |
+| fault on write_margin | 10 | 771 | 77 |
+| write_margin | 10 | 679 | 77 |
+| hold_margin | 400 | 605 | 38 |
+| read_access | 1 | 457 | 2815 |
+| active_current | 1 | 292 | 3909 |
+| column_read | 5 | 279 | 837 |
+| retention (1.2 V) | 3 | 61 | 839 |
+| stored_levels | 25 | 59 | 48 |
+| write_disturb | 5 | 3 | 40 |
 
-The total comes to about 400 CPU-minutes, against the budget of 150, and five whole-macro runs at once
-hold about 19 GB, against 12 GB. JOBS stays at 5, which the machine's 24 GB allows and which keeps the
-wall time of CI near 80 minutes on eight cores; on two cores the run would not finish within CI's 120
-minutes. The largest items are the whole-macro runs, whose memory is the expansion of the PDK's device
-subcircuits (about 0.75 MB a device), the mismatch run with the column's 1000 devices at about 9 ms a
-time point, and the trim sweep with the 15 other latches on VREF. The budget is listed as unmet in the
-pending list.
+The total is more than twice the budget of 150 CPU-minutes, and five whole-macro runs at once hold about
+20 GB against 12 GB. JOBS stays at 5, which the machine's 24 GB allows and which keeps CI within its 120
+minutes on eight cores; on two cores the run would not finish. The largest items are the whole-macro runs,
+whose memory is the expansion of the PDK's device subcircuits (about 0.75 MB a device), the mismatch run of
+the column's 1000 devices at about 9 ms a time point, and the trim sweep with the 15 other latches on
+VREF. The budget is listed as unmet in the pending list.
