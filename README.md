@@ -68,8 +68,8 @@ command that builds the same cycle lists.
 | code_settle (project) | at most 2000 ns | 326 ns | ss | met |
 
 The model, the trim-search controller and the drawn array are not built yet; their rows are in
-`signoff/pending` with the rows missed above, and the run ends SIGNOFF OPEN. The planted fault aims at
-write_margin and is pending with it. The sign-off run took 369 CPU-minutes of ngspice against a budget of
+`signoff/pending` with the rows missed above. The run of c44423d ended SIGNOFF FAIL, because write_margin
+and the planted fault that aims at it were not in the pending list then; both are listed now. The sign-off run took 369 CPU-minutes of ngspice against a budget of
 150, and 79 minutes of wall time with five runs at once.
 
 ## Use
