@@ -620,8 +620,7 @@ if {$mode eq ""} {
 set write_plan [sequence [retention_cycles] $tstart]
 set write_stop [expr {([dict get $write_plan stop] + 2.0) * 1e-9}]
 # the write deck runs on for 2 us, so that the inner nodes have left the write transient before the
-# sleep deck takes them over: handed over 20 ns after the writes, the 0-rows of the column lost their
-# state in the sleep deck at ss and fs, 1.78 V, 105 C, while a cell written in one transient kept it
+# sleep deck takes them over
 set write_end [expr {$write_stop + 2e-6}]
 set read_plan [sequence [retention_reads] 0]
 set reads [dict get $read_plan reads]

@@ -291,6 +291,18 @@ The last passing code is the top of the range at four corners, so the upper edge
 the range and not the read; the lower edge, set by the latch near 0.80 V, moves by two codes over the
 corners. The nominal code follows the trim at tt and is 22.
 
+### Hot retention of the column lost at the slow NMOS corners
+The retention decks of the trim command lose cells in the hot retention (1.78 V, 105 C) at ss and fs, and
+nowhere else. With the sleep deck taking the stored levels over 20 ns after the writes, the rows written to
+0 ended with both nodes high (Q 1.756 V, QB 1.544 V at ss; 8 bits at ss and 7 at fs, `signoff sim
+signoff/puca.toml trim --corner C`). A scratch copy of the ss decks handed over 2 us after the writes kept
+the 0-rows but lost the 1-rows, and the same sleep deck with steps of at most 1 s instead of 50 s took every
+cell to Q = QB = 1.754 V: the stored 0 rose from -0.04 V to 0.14 V within 1 ms and both nodes reached 1.75 V
+by 0.1 s. The sign-off run of c44423d (2 us hand-over, steps of up to 50 s) read 3 wrong bits at ss and 5 at
+fs. The single-cell stored-level bench, written and held in one transient with steps of at most 1 s, keeps
+both states at ss and fs, 1.78 V, 105 C (0.994 and 0.002 VDDA at ss). The cause of the difference was not
+found, and retention_long is pending.
+
 ### Column bench too slow
 `.tran 20p` also caps the largest step of ngspice at 20 ps, and the column bench took 5 min 49 s. With
 `.tran 5n` it takes about 14 s with the same figures.
