@@ -38,7 +38,7 @@ pfet_01v8 only.
 The table gives each row as measured by the sign-off run of CI on the schematic (`bash .ci/run` on a clean
 clone of commit c44423d, 2026-12-24, signoff 1.6c, report in `build/signoff/puca/`), worst over the corners
 and samples of the row. No figure comes from an extracted layout or from a model yet. The commits after
-c44423d change only documents, the pending list, the wording of two rows and one procedure of the column
+c44423d change only documents, a comment, the pending list, the wording of two rows and one procedure of the column
 command that builds the same cycle lists.
 
 | Row | Limit | Figure, worst case | Where | State |
