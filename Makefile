@@ -3,8 +3,9 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 SYMBOLS := $(wildcard xschem/*.sym)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
-# five runs at once: a whole-macro deck holds about 3.7 GB once ngspice has expanded it
-JOBS ?= 5
+# four runs at once: a whole-macro deck holds about 4.0 GB once ngspice has expanded the kit's
+# models for each device, so four hold 16 GB of the machine's 24 GB (see the design notes)
+JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tools generate netlist macro test check clean

@@ -25,8 +25,11 @@ xholdzero vneg rwl zero zero rbl vdda 0 puca_bitcell
 .control
 * bisect the wordline level for the lowest one that writes both directions; after the pulse
 * the transient runs on until the cells settle, and a write counts only if the written cell
-* ends within half of the settled difference that a cell holding that state keeps
-tran 1n 1e4 0 100
+* ends within half of the settled difference that a cell holding that state keeps; steps of at
+* most 1 s: a written 1 leaves a pulse near the flip level at about a third of VDD, and the cell
+* pulls it up over about 1 ms; with steps of up to 100 s the solver jumped over that pull-up and
+* lost cells that had been written
+tran 1n 1e4 0 1
 let supply_now = v(vdda)[0]
 let rail_now = v(vneg)[0]
 set supply_value = $&supply_now
@@ -41,7 +44,7 @@ while step < 9
   let trial = (low + high) / 2
   alterparam wl_level = $&trial
   reset
-  tran 1n 1e4 0 100
+  tran 1n 1e4 0 1
   let last = length(time) - 1
   let written_one = v(xone.q)[last] - v(xone.qb)[last]
   let written_zero = v(xzero.qb)[last] - v(xzero.q)[last]

@@ -153,7 +153,9 @@ row or run that covers it. Cases found later in simulation are in the design not
        equal at tt and sf): MP1's p+ source in its VSS n-well is forward-biased by X1 and clamps it.
      - serious
      - MP1 sits in an n-well of its own tied to X1 and is of minimum length, MP2 is 6 um wide. Five
-       attempts are recorded in the design notes.
+       attempts are recorded in the design notes. The column's retention decks lost cells at ss and
+       fs, 105 C, because the first step of the sleep deck (10 s) jumped over the 1 ms in which the
+       cell pulls a freshly written 1 to the rail; the deck now starts at 1 us.
      - rows ``cell_kept_hot``, ``cell_kept_cold``, ``stored_one``, ``stored_zero``, ``retention_long``,
        ``hold_margin``, ``write_margin``
    * - R18
@@ -184,8 +186,9 @@ row or run that covers it. Cases found later in simulation are in the design not
        438 and 438 mV over 1000 s).
      - serious
      - The source is released over 1000 s, and a trial that has not settled counts as a flip. At
-       105 C the 1 and 0 margins still differ by 94 mV without mismatch, also with a release over 1e4 s;
-       the cause is not found and the row takes the lesser.
+       105 C the 1 and 0 margins still differ by 94 mV without mismatch, also with a release over 1e4 s
+       or bounded steps. They agree within one step when the same deck runs without ngspice's HSPICE
+       compatibility mode, which the kit's models need; the row takes the lesser.
      - ``hold_margin`` (``unsettled_trials`` printed); design notes
    * - R22
      - No row holds the oxide limit: a wordline dips to -213 mV at ff when the bitlines are released.
@@ -203,11 +206,13 @@ row or run that covers it. Cases found later in simulation are in the design not
    * - R24
      - The planted circuit fault aims at write_margin, which already failed.
      - moderate
-     - The cell's own runs met write_margin at every corner (at least 761 mV), and the fault (the
-       write wordline label of one half moved to the read wordline) brings it to 0 mV at tt, 105 C. With
-       N9 of the read port at 3 um the sign-off run gives 305.7 mV at ss, 105 C, so the fault stays
-       pending with its row.
-     - ``[[fault]]`` on ``write_margin``, pending
+     - The fault (the write wordline label of one half moved to the read wordline) brings
+       write_margin to 0 mV at tt, 105 C. The 305.7 mV that the sign-off run of c44423d read at ss,
+       105 C came from steps of up to 100 s that jumped over the pull-up of a written 1; with steps of
+       at most 1 s the row reads 814 and 842 mV at ss, 0 and 105 C, so the fault aims at a row that
+       passes without it. The sign-off run of CI on commit 7012a75 read write_margin at 789.1 mV at
+       worst (fs, 1.62 V, 0 C) and caught the fault at 0 mV at every corner.
+     - ``[[fault]]`` on ``write_margin``
    * - R25
      - The column and trim benches drive RWL from a PWL source through 300 ohm and hang one latch on
        VREF, so they are easier than the macro.
@@ -234,8 +239,8 @@ row or run that covers it. Cases found later in simulation are in the design not
      - serious
      - A measured table of every bench in the design notes; standby on puca_array with its drivers,
        retention on the critical column, the macro saving only what it measures and stopping the clock
-       through most of t_wake. The total still exceeds 150 CPU-minutes (design notes), and the budget
-       is listed as unmet.
+       through most of t_wake. The sign-off run of CI on commit 7012a75 still took 332.6 CPU-minutes
+       and held 15.7 GB with four runs at once (design notes), and the budget is listed as unmet.
      - CI's table of each bench; ``ci_budget`` in the pending list
    * - R29
      - The cell is closed on a 5.5 by 4.5 um geometry that drawing it will change.

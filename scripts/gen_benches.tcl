@@ -348,7 +348,8 @@ bench benches/active_current.spice "puca supply current, alternating reads and w
     "echo \"vneg_current_ua = \$&vneg_current_ua\""]]
 
 # standby: puca_array with its wordline drivers, write drivers and sense clamps held in the sleep state,
-# the cells steered by .nodeset to a checkerboard and left 1e4 s to settle to their leakage balance.
+# the cells set by .ic to a checkerboard and left 1e4 s to settle to their leakage balance. A .nodeset
+# only steers the operating point, and at sf, 0 C it fell to the metastable point of every cell.
 # The VDDA pin feeds the cells alone, so its current is the array standby current. The bench compares
 # the last point with the one at half its time, and counts every cell that has lost its state.
 proc standby_bench {file} {
@@ -392,7 +393,7 @@ proc standby_bench {file} {
     puts $f "\n* one more cell on its own supply, for 256 times the current of a single cell"
     puts $f "vdda_single vdda_single 0 {vdd}"
     puts $f "xsingle vneg vneg 0 0 0 vdda_single 0 puca_bitcell"
-    puts $f ".nodeset v(xsingle.q)={vdd} v(xsingle.qb)=0"
+    puts $f ".ic v(xsingle.q)={vdd} v(xsingle.qb)=0"
 
     puts $f "\n* checkerboard"
     set saves {i(vdda) i(vdda_single) i(vdd) v(vdda)}
@@ -403,10 +404,10 @@ proc standby_bench {file} {
         for {set column 0} {$column < $columns} {incr column} {
             set cell xarray.xcell_${row}_$column
             if {($word >> $column) & 1} {
-                puts $f ".nodeset v($cell.q)={vdd} v($cell.qb)=0"
+                puts $f ".ic v($cell.q)={vdd} v($cell.qb)=0"
                 lappend ones $cell
             } else {
-                puts $f ".nodeset v($cell.q)=0 v($cell.qb)={vdd}"
+                puts $f ".ic v($cell.q)=0 v($cell.qb)={vdd}"
                 lappend zeros $cell
             }
             lappend saves v($cell.q) v($cell.qb)

@@ -341,12 +341,13 @@ proc column_netlist {signals {loads 1}} {
     lappend lines "xref vdd 0 stren code0 code1 code2 code3 code4 vref puca_ref"
     lappend lines "xbq q 0 0 vdd vdd q_load sky130_fd_sc_hd__buf_1"
     lappend lines ""
-    # the 15 other latches of the macro on vref, strobed with this one, their bitlines precharged
+    # The 15 other latches of the macro on vref, strobed with this one, their bitlines precharged.
+    # They share every net and decide alike, so one instance of multiplicity 15 stands for them:
+    # on two codes of the sweep at tt it moved VREF at the strobe by at most 10 uV against 15
+    # instances (1.5 mV without them) and took 26 s instead of 47 s.
     if {$loads} {
         lappend lines "* other columns"
-        for {set column 1} {$column < 16} {incr column} {
-            lappend lines "xload$column vdd 0 rbl_other vref sae pre_b clamp q_other$column puca_sense"
-        }
+        lappend lines "xload vdd 0 rbl_other vref sae pre_b clamp q_other puca_sense m=15"
         lappend lines "crbl_other rbl_other 0 750f"
         lappend lines ""
     }
@@ -689,10 +690,13 @@ foreach end $retention_ends {
 
     # Sleep bias alone, so the step grows freely. Gear integration, because the trapezoidal
     # rule rings by about 10 mV from step to step on the stored levels once steps reach seconds.
+    # The first step is 1 us: a written 1 leaves the write at about 0.55 VDD and the cell pulls
+    # it up over about 1 ms. A first step of 10 s jumped over that pull-up and landed both
+    # nodes high at ss and fs, 105 C.
     set name "retention_${label}_sleep"
     write_deck [file join $workdir $name.spice] "puca critical column retention sleep, $hold V, $temp C" \
         $temp $hold $trim "[column_netlist [retention_sources sleep $write_plan $read_plan 0 [expr {2 * $sleep_time}] 0]]\n$ic" \
-        $saves "tran [seconds [expr {$sleep_time / 1000}]] [seconds $sleep_time] 0 [seconds [expr {$sleep_time / 200}]]\n[join $checks \n]\n[stored_commands $sleep_time]\n[read_commands none {}]" \
+        $saves "tran 1u [seconds $sleep_time] 0 [seconds [expr {$sleep_time / 200}]]\n[join $checks \n]\n[stored_commands $sleep_time]\n[read_commands none {}]" \
         "gmin=1e-18 method=gear"
     set text [run_deck $name $temp $hold]
     set lines [regexp -all -inline -line {^settle (\d+) (q|qb) (\S+) (\S+) (\S+) (\S+)$} $text]

@@ -36,41 +36,42 @@ pfet_01v8 only.
 ## Results
 
 The table gives each row as measured by the sign-off run of CI on the schematic (`bash .ci/run` on a clean
-clone of commit c44423d, 2026-12-24, signoff 1.6c, report in `build/signoff/puca/`), worst over the corners
+clone of commit 7012a75, 2026-12-25, signoff 1.6c, report in `build/signoff/puca/`), worst over the corners
 and samples of the row. No figure comes from an extracted layout or from a model yet. The commits after
-c44423d change only documents, a comment, the pending list, the wording of two rows and one procedure of the column
-command that builds the same cycle lists.
+7012a75 change only documents and the wording of one pending reason.
 
 | Row | Limit | Figure, worst case | Where | State |
 |---|---|---|---|---|
 | function_typical | 0 bits | 0 bits | tt | met |
 | function | 0 bits | 0 bits | every corner | met |
-| array_standby | at most 20 nA | 8.76 nA | ff, 1.78 V, 105 C | met |
+| array_standby | at most 20 nA | 8.77 nA | ff, 1.78 V, 105 C | met |
 | supply_current | at most 100 uA | 34.7 uA | tt, 1.7 V, 25 C | met |
 | read_access | at most 5 ns | 2.67 ns | ss, 1.62 V, 0 C | met |
 | trim_window | at least 6 codes | 16 codes | sf, 25 C, 1.7 V | met |
 | post_trim_ends | 0 bits | 0 bits | every corner | met |
 | post_trim_mismatch | 0 bits | 0 bits | tt, 200 samples | met |
-| hold_margin | at least 300 mV | 430 mV | tt, 1.62 V, 0 C, sample 199 | met |
-| write_margin | at least 400 mV | 305.7 mV | ss, 1.62 V, 105 C | missed, pending |
+| hold_margin | at least 300 mV | 429.7 mV | tt, 1.62 V, 0 C, sample 199 | met |
+| write_margin | at least 400 mV | 789.1 mV | fs, 1.62 V, 0 C | met |
 | retention_1v2 (stretch) | 0 bits | 0 bits | tt | met |
 | standby_typical (stretch) | at most 1 nA | 0.092 nA | tt | met |
 | stored_one, stored_zero (project) | at least 0.9, at most 0.1 VDDA | 0.927, 0.065 VDDA | sf, 25 C, 1.78 V | met |
-| cell_kept_hot, cell_kept_cold (project) | 0 cells | 0 | every corner | met |
+| cell_kept_hot, cell_kept_cold, standby_cells_kept (project) | 0 cells | 0 | every corner | met |
 | write_disturb (project) | 0 cells | 0 | every corner | met |
 | trim_margin (project) | at least 1 code | 5.1 codes | fs | met |
 | trim_holes, trim_code_nominal (project) | 0 codes; code 22 | 0; 22 | every corner; tt | met |
-| retention_long (project) | 0 bits | 5 bits | fs, hot retention (1.78 V, 105 C) | missed, pending |
-| settled-point rows (project) | 5 mV or 1 % | 0.43 mV, 0.51 % | ff; tt | met |
+| retention_long (project) | 0 bits | 0 bits | every corner, hot at 1.78 V and cold at 1.62 V | met |
+| settled-point rows (project) | 5 mV or 1 % | 0.46 mV, 0.58 % | ff; tt | met |
 | unselected_wordlines (project) | at most 0 mV | -172.7 mV | ff | met |
 | late_inputs_and_sleep (project) | 0 bits | 0 | every corner | met |
 | oxide_peak, oxide_peak_macro (project) | at most 1.98 V | 2.039 V | ff | missed, pending |
 | code_settle (project) | at most 2000 ns | 326 ns | ss | met |
 
-The model, the trim-search controller and the drawn array are not built yet; their rows are in
-`signoff/pending` with the rows missed above. The run of c44423d ended SIGNOFF FAIL, because write_margin
-and the planted fault that aims at it were not in the pending list then; both are listed now. The sign-off run took 369 CPU-minutes of ngspice against a budget of
-150, and 79 minutes of wall time with five runs at once.
+The run ended SIGNOFF OPEN: every item that failed is in `signoff/pending`, namely the two oxide rows and
+the rows of the model and the trim-search controller, which are not built yet; the drawn array is not
+built either and is listed there too. The planted fault on the bitcell's wordline was caught by
+write_margin. The sign-off run took 332.6
+CPU-minutes of ngspice against a budget of 150, 94.6 minutes of wall time with four runs at once, and
+held at most 15.7 GB in ngspice runs at once against 12 GB; the budget is in the pending list.
 
 ## Use
 

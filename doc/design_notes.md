@@ -156,7 +156,13 @@ The 1 and 0 hold margins of a cell without mismatch agree at 0 C (742 and 742 mV
 105 C (867 and 961 mV), where they should agree within one bisection step (7.8 mV). Releasing the forcing
 source over 1e4 s instead of 1000 s gave the same two figures (`signoff sim` of a scratch copy of the bench,
 tt, 1.62 V, 0 and 105 C), so the difference does not come from the release. Removing trtol made 0 C worse
-and did not change 105 C. The cause was not found; the row takes the lesser of the two.
+and did not change 105 C. Steps of at most 10 s or 100 s from a first step of 1 s gave the same two figures
+again. The deck that `signoff sim` wrote for tt, 1.62 V, 105 C, run by hand in ngspice, gives 867.2 and
+960.9 mV under the HSPICE compatibility mode that sign-off selects (hs or hsa), and 804.7 and 796.9 mV,
+within one step of each other, under ps, spa, lt or no compatibility mode. So the difference follows the
+way ngspice reads the kit's models and not the cell, which is symmetric by construction; which reading
+causes it was not found. The kit's models are written for the hs mode, so the row keeps that mode and
+takes the lesser of the two figures.
 
 ### Figures of the cell as built
 Write margin at 1.62 V (`signoff sim signoff/puca.toml write_margin --corner C -j 2`), in mV:
@@ -292,16 +298,39 @@ the range and not the read; the lower edge, set by the latch near 0.80 V, moves 
 corners. The nominal code follows the trim at tt and is 22.
 
 ### Hot retention of the column lost at the slow NMOS corners
-The retention decks of the trim command lose cells in the hot retention (1.78 V, 105 C) at ss and fs, and
-nowhere else. With the sleep deck taking the stored levels over 20 ns after the writes, the rows written to
-0 ended with both nodes high (Q 1.756 V, QB 1.544 V at ss; 8 bits at ss and 7 at fs, `signoff sim
-signoff/puca.toml trim --corner C`). A scratch copy of the ss decks handed over 2 us after the writes kept
-the 0-rows but lost the 1-rows, and the same sleep deck with steps of at most 1 s instead of 50 s took every
-cell to Q = QB = 1.754 V: the stored 0 rose from -0.04 V to 0.14 V within 1 ms and both nodes reached 1.75 V
-by 0.1 s. The sign-off run of c44423d (2 us hand-over, steps of up to 50 s) read 3 wrong bits at ss and 5 at
-fs. The single-cell stored-level bench, written and held in one transient with steps of at most 1 s, keeps
-both states at ss and fs, 1.78 V, 105 C (0.994 and 0.002 VDDA at ss). The cause of the difference was not
-found, and retention_long is pending.
+The retention decks of the trim command lost cells in the hot retention (1.78 V, 105 C) at ss and fs, and
+nowhere else: 8 bits at ss and 7 at fs with a hand-over 20 ns after the writes, 3 at ss and 5 at fs in the
+sign-off run of c44423d (2 us hand-over). The cells ended with both nodes near 1.75 V, while the single-cell
+stored-level bench kept both states at the same conditions (0.994 and 0.002 VDDA at ss).
+
+Cause: the first time step of the sleep deck. A 1 leaves the write at about 0.55 VDD (0.98 V at ss, 1.78 V,
+105 C, 2 us after the write), and the cell pulls it up to the rail over about 1 ms. The sleep deck ran
+`tran 10 1e4 0 50`, and ngspice took its first step from the print step of 10 s, over that pull-up, and the
+implicit step landed the cell on the state with both nodes high. The single-cell bench starts at 1 ns and
+follows the pull-up. A scratch copy of the ss sleep deck run to 0.1 s with steps of at most 1 ms kept every
+cell: the 1 of row 1 rose from 0.99 V to 1.60 V at 1 ms and 1.769 V at 10 ms, and its 0 stayed at 3.6 mV
+(runs by hand on the decks that sign-off wrote, in its compatibility mode).
+
+Fix: the sleep deck starts with a print step of 1 us and keeps its largest step of 50 s. On the same ss deck
+every cell kept its state through 1e4 s (1.7689 V and 3.6 mV, no change from 5e3 to 1e4 s), in 37 s of CPU
+instead of 6 s. `signoff sim signoff/puca.toml trim --corner fs` (schematic) then read 0 wrong bits in the
+hot and cold retention with retention_settled 0.11 mV, and `signoff sim signoff/puca.toml retention --corner tt`
+0 bits with 0.01 mV.
+
+### Write margin lost to the same jump
+write_margin read 305.7 mV at ss, 1.62 V, 105 C in the sign-off run of c44423d (flip level 1.314 V). The
+bench ran each trial as `tran 1n 1e4 0 100`, and with steps of up to 100 s the end of a trial followed the
+solver's path: run by hand on the deck that `signoff sim` wrote (same compatibility mode), a trial at a
+wordline level of 1.20 V ended with the written 1 at 1.443 V and its 0 at -43 mV, still moving, and the
+written 1 one microsecond after the pulse differed by 50 mV from the run with small steps. With steps of
+at most 1 s the trials at 1.20, 1.25 and 1.30 V all ended written (1.609 V and 3.5 mV). With that bound,
+`signoff sim signoff/puca.toml write_margin --corner ss --at temp=0,105 --at vdd=1.62` gives 814.0 mV at
+0 C and 842.5 mV at 105 C (schematic). The planted fault on the write wordline label, applied to a scratch
+copy with the new bench, gives 0 mV at tt, 1.62 V, 105 C, so it now aims at a row that passes without it.
+
+write_disturb also runs 1e4 s from a full state with large steps (`tran 10 1e4`); with steps of at most
+1 s it gives the same figures at sf, 1.62 V, 105 C (Q 0.00475 VDDA, lift 0.121 mV, no flip), so it was left
+as it is.
 
 ### Column bench too slow
 `.tran 20p` also caps the largest step of ngspice at 20 ps, and the column bench took 5 min 49 s. With
@@ -512,8 +541,45 @@ prints it as macro.oxide_peak_v for the row oxide_peak_macro.
 The shortest bench of each block was run once outside CI at the crossings of process and temperature that
 the corners do not hold (slow NMOS hot, fast NMOS cold, ss at 105 C, ff at 0 C and 1.62 V). The cell's are in
 "Figures of the cell as built" and the periphery's under "Crossing runs" of the driver notes; no case failed
-there. The column read, the trim and the reference string against its switches at res high and res low were
-not run at the crossings, and neither was the array standby bench; they are still to be run.
+there.
+
+The read path's shortest bench is column_read (`signoff sim signoff/puca.toml column_read --corner C
+--at temp=T --at vdd=1.62`, schematic, code 22):
+
+| Crossing | errors | RBL of the fresh 1 (V) | RBL of the 0 (V) | VREF (V) | fresh 1 (V) | access (ns) | code_settle (ns) | string (uA) |
+|---|---|---|---|---|---|---|---|---|
+| fs, 105 C | 0 | 0.0006 | 1.658 | 1.111 | 0.819 | 3.35 | 281 | 12.9 |
+| sf, 0 C | 0 | 0.0000 | 1.653 | 1.111 | 0.866 | 2.68 | 233 | 13.6 |
+| ss, 105 C | 0 | 0.0027 | 1.655 | 1.111 | 0.838 | 2.99 | 353 | 11.5 |
+| ff, 0 C | 0 | 0.0000 | 1.655 | 1.111 | 0.838 | 3.20 | 181 | 15.8 |
+
+The reference string against its switches: the decks of the ss, 105 C and ff, 0 C runs above, run by hand
+with the resistor corner swapped (ss with res low, ff with res high). VREF at code 22 is 1.1109 and 1.1106 V,
+against 1.1107 and 1.1109 V at the locked resistor corners, so the transmission gates take no visible share
+of the string; code_settle is 302 and 220 ns, the string current 15.3 and 11.9 uA, and the read gives 0
+errors in both.
+
+The trim is not a block; its end read-backs already run at 1.62 and 1.78 V, 0 and 105 C at every process
+corner, so each crossing of process and temperature is read back there at the trim code.
+
+The array standby bench (`signoff sim signoff/puca.toml standby --corner C --at temp=T --at vdd=V`,
+schematic):
+
+| Crossing | array current (nA) | single cell times 256 (nA) | drift (%) | lost cells | wall time of the run (s) |
+|---|---|---|---|---|---|
+| ss, 105 C, 1.78 V | 7.948 | 7.946 | 0.0045 | 0 | 454 |
+| fs, 105 C, 1.78 V | 8.001 | 8.001 | 0.0051 | 0 | 472 |
+| sf, 0 C, 1.62 V | not finished | | | | |
+| ff, 0 C, 1.62 V | not finished | | | | |
+
+At sf and ff, 0 C the first runs stopped at their 30-minute limit, and their operating points had put the
+cells at their metastable point (Q = QB = 20 mV at sf, Q of a 1 and of a 0 both at 114 mV at ff), because
+the bench steered the cells with .nodeset, which the solver may leave. The bench now sets the checkerboard
+with .ic, as the stored-level bench does; at ff, 1.78 V, 105 C it gives 8.767 nA with it, as before
+(8.76 nA). With .ic the sf, 0 C deck, run by hand on one thread, reached about 50 s of its 1e4 s in 6
+minutes, and 33 s in 3 minutes with Gear's method; it was stopped there. At 0 C the storage and driver
+nodes move on currents of femtoamperes, so the step stays small, and the bench needs hours at the cold
+crossings. Those two runs are listed as not made in the pending list.
 
 ## Simulation time
 
@@ -560,31 +626,58 @@ the array current of the standby bench moved by less than 1% from 10 ms to 1e4 s
 halves that junction but doubles the one on X2, which sets the stored 1, so it waits for the next sizing
 pass of the cell together with the stored-level rows.
 
+### The other latches on VREF as one instance
+The trim's decks hung the 15 other sense latches of the macro on VREF as 15 instances, about 400 of
+their 1000 devices. The 15 share every net and decide alike, so the column netlist of the trim command
+now carries one instance of multiplicity 15. On two codes of the sweep at tt (scratch decks by hand) VREF
+at the strobe moved by at most 10 uV against the 15 instances, while leaving the loads out moved it by
+1.5 mV, and the run took 26 s instead of 47 s. `signoff sim signoff/puca.toml trim --corner tt` then gave
+the same trim as before (first 14, last 31, code 22, trim_margin 10.74 codes, 0 bits at the ends and in
+retention) in 552 CPU-seconds, against 5427 for five corners (about 1085 a corner) in the sign-off run
+of c44423d. column_read keeps its 15 instances. The trim runs at the corners only, without mismatch, so
+the 15 copies of one instance, which would share one mismatch draw, stand for 15 identical latches there;
+the mismatch run leaves the loads out altogether (see the column and trim benches above).
+
+### Five runs at once near the machine's memory
+Two runs of CI on clean clones of the product as of commit 6737164, with `make check` at five runs at
+once, ended with the machine shut down, and neither left a report or a log. The second went down within
+16 minutes of its start; of the first, no time is known. One whole-macro run at tt holds 4.0 GB within
+its first minute (4,011,888 kB resident after 58 s, `signoff sim signoff/puca.toml macro --corner tt`
+under the CI timing script, stopped after 3.6 minutes), because the kit's device subcircuits carry their
+model cards with every size bin and ngspice keeps one copy for each device: scratch decks of 100 and of
+400 nfet_01v8 held 97 and 330 MB, about 0.78 MB a device. Five such runs hold 20 GB of the machine's 24
+GB, which has no swap; the run of c44423d, which finished, peaked at 19.6 GB. That the memory shut the
+machine down is the likely cause, not a proven one: no kernel log of either run was left. CI now runs
+four at once (JOBS in the Makefile), at most about 16 GB, which is still above the 12 GB of the budget;
+the budget stays in the pending list.
+
 ### CPU time and memory of every bench
-`bash .ci/run` on a clean clone of commit c44423d took 79 minutes of wall time, 369 CPU-minutes of ngspice,
-and held at most 19.6 GB in ngspice runs at once (the bound printed by CI). Its table, by bench and summed
-over corners, samples and the fault:
+`bash .ci/run` on a clean clone of commit 7012a75 took 94.6 minutes of wall time with four runs at once,
+332.6 CPU-minutes of ngspice, and held at most 15.7 GB in ngspice runs at once (the bound printed by CI).
+Its table, by bench and summed over corners, samples and the fault:
 
 | Bench | Runs | CPU (s) | Peak memory of one run (MB) |
 |---|---|---|---|
-| macro | 5 | 6369 | 4013 |
-| trim (sweep, end read-backs, retention) | 55 | 5427 | 840 |
-| column_mismatch | 200 | 5380 | 518 |
-| standby | 2 | 966 | 3163 |
-| periphery | 5 | 796 | 1383 |
-| fault on write_margin | 10 | 771 | 77 |
-| write_margin | 10 | 679 | 77 |
-| hold_margin | 400 | 605 | 38 |
-| read_access | 1 | 457 | 2815 |
-| active_current | 1 | 292 | 3909 |
-| column_read | 5 | 279 | 837 |
-| retention (1.2 V) | 3 | 61 | 839 |
-| stored_levels | 25 | 59 | 48 |
-| write_disturb | 5 | 3 | 40 |
+| macro | 5 | 5384 | 4013 |
+| column_mismatch | 200 | 5135 | 518 |
+| trim (sweep, end read-backs, retention) | 55 | 3287 | 559 |
+| fault on write_margin | 10 | 1569 | 99 |
+| write_margin | 10 | 1404 | 99 |
+| standby | 2 | 802 | 3163 |
+| hold_margin | 400 | 702 | 38 |
+| periphery | 5 | 688 | 1384 |
+| read_access | 1 | 432 | 2815 |
+| active_current | 1 | 234 | 3909 |
+| column_read | 5 | 223 | 837 |
+| stored_levels | 25 | 63 | 48 |
+| retention (1.2 V) | 3 | 33 | 542 |
+| write_disturb | 5 | 2 | 40 |
 
-The total is more than twice the budget of 150 CPU-minutes, and five whole-macro runs at once hold about
-20 GB against 12 GB. JOBS stays at 5, which the machine's 24 GB allows and which keeps CI within its 120
-minutes on eight cores; on two cores the run would not finish. The largest items are the whole-macro runs,
-whose memory is the expansion of the PDK's device subcircuits (about 0.75 MB a device), the mismatch run of
-the column's 1000 devices at about 9 ms a time point, and the trim sweep with the 15 other latches on
-VREF. The budget is listed as unmet in the pending list.
+The total is more than twice the budget of 150 CPU-minutes, and four runs at once hold up to 16 GB
+against 12 GB. The wall time keeps CI within its 120 minutes on eight cores; on two cores the run would
+not finish. The largest items are the whole-macro runs, whose memory is the kit's model cards copied for
+each device (see above), the mismatch run of the column's 1000 devices at about 26 s a sample, and the
+trim, now about 11 CPU-minutes a corner with the 15 other latches on VREF as one instance. The write
+margin and its fault grew from 679 and 771 CPU-seconds in the run of c44423d to 1404 and 1569, after
+commit 6737164 made the bench follow the pull-up of the written 1 to its settled level. The budget is
+listed as unmet in the pending list.
