@@ -8,14 +8,14 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tools generate netlist macro test check clean
+.PHONY: all tools generate netlist layout extract plots macro test check clean
 
-all: netlist macro
+all: netlist layout macro
 
 tools:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "error: no sky130A xschemrc under PDK_ROOT ($(PDK_ROOT))"; exit 1; }
-	@for tool in xschem ngspice tclsh signoff; do \
+	@for tool in xschem ngspice tclsh magic netgen klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; done
 
 # the generated schematics, levels and benches come again from their scripts
@@ -36,15 +36,42 @@ build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) $(SYMBOLS)
 	  -o build/xschem -N $*.spice $<
 	@grep -q "subckt $*" $@ || { echo "error: no netlist of $* in $@"; rm -f $@; exit 1; }
 
-macro: netlist
+# the drawn array: GDS and .mag files in build/layout
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: tools
+	@mkdir -p build/layout
+	@rm -f build/layout/puca_array.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/puca_array.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/puca_array.gds || { echo "error: no build/layout/puca_array.gds"; exit 1; }
+
+# Magic's extraction of the drawn array, then the netlist that the benches simulate: its fingers merged
+# into devices of nf fingers and every coupling capacitor grounded at both ends (see the design notes)
+extract: netlist layout
+	signoff extract -D array_extraction= --to build/magic --out build/magic/log signoff/puca_array.toml puca_array
+	@mkdir -p build/extracted
+	tclsh scripts/reduce_extraction.tcl build/magic/puca_array.spice build/extracted/puca_array_sim.spice VSS
+
+# the committed pictures of the tile and the array, drawn by KLayout with the PDK's layer colours
+PYTHON_EXE ?= python3
+plots: layout
+	$(PYTHON_EXE) -c 'import klayout.lay as lay; \
+	  [(v := lay.LayoutView(), v.set_config("background-color", "#ffffff"), v.set_config("grid-visible", "false"), \
+	    v.load_layout("build/layout/puca_array.gds", "$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp", True), \
+	    c := v.cellview(0).layout().cell(cell), v.select_cell(c.cell_index(), 0), v.max_hier(), v.zoom_fit(), \
+	    v.save_image("doc/" + cell + ".png", width, int(width * c.dbbox().height() / c.dbbox().width()))) \
+	   for cell, width in (("puca_tile", 600), ("puca_array", 800))]'
+
+macro: netlist extract
 	signoff sim signoff/puca.toml macro --corner tt --out build/signoff/macro
 	@grep -h "^wrote row\|^read row" build/signoff/macro/spec/macro/tt/run.log
 
 test: tools
 	tclsh tests/test_trim_window.tcl
 	tclsh tests/test_ci_times.tcl
+	tclsh tests/test_reduce_extraction.tcl
 
-check: netlist
+check: netlist layout extract
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
 

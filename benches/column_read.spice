@@ -136,71 +136,71 @@ vrwl13 rwl13s 0 pulse({vdd} 0 {tw(20)} {tedge} {tedge} {thalf-tedge} 1)
 vrwl14 rwl14s 0 pulse({vdd} 0 {tw(21)} {tedge} {tedge} {thalf-tedge} 1)
 vrwl15 rwl15s 0 pulse({vdd} 0 {tw(22)} {tedge} {tedge} {thalf-tedge} 1)
 
-* wordline drivers of the macro, each row loaded with its wire and the read-port gates
-* of the 15 other columns
+* wordline drivers of the macro, each row loaded with its wire (the extracted 35.6 fF of a drawn row
+* and 3 fF of metal to the driver) and the read-port gates of the 15 other columns
 xbrwl0 rwl0s 0 0 vdd vdd rwl0b sky130_fd_sc_hd__buf_2
 xdrv0 vdd 0 vneg rwl0b rwl0 puca_wldrv
-crwl0 rwl0 0 30f
+crwl0 rwl0 0 39f
 xgate0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
 xbrwl1 rwl1s 0 0 vdd vdd rwl1b sky130_fd_sc_hd__buf_2
 xdrv1 vdd 0 vneg rwl1b rwl1 puca_wldrv
-crwl1 rwl1 0 30f
+crwl1 rwl1 0 39f
 xgate1 0 rwl1 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
 xbrwl2 rwl2s 0 0 vdd vdd rwl2b sky130_fd_sc_hd__buf_2
 xdrv2 vdd 0 vneg rwl2b rwl2 puca_wldrv
-crwl2 rwl2 0 30f
+crwl2 rwl2 0 39f
 xgate2 0 rwl2 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
 xbrwl3 rwl3s 0 0 vdd vdd rwl3b sky130_fd_sc_hd__buf_2
 xdrv3 vdd 0 vneg rwl3b rwl3 puca_wldrv
-crwl3 rwl3 0 30f
+crwl3 rwl3 0 39f
 xgate3 0 rwl3 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
 xbrwl4 rwl4s 0 0 vdd vdd rwl4b sky130_fd_sc_hd__buf_2
 xdrv4 vdd 0 vneg rwl4b rwl4 puca_wldrv
-crwl4 rwl4 0 30f
+crwl4 rwl4 0 39f
 xgate4 0 rwl4 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
 xbrwl5 rwl5s 0 0 vdd vdd rwl5b sky130_fd_sc_hd__buf_2
 xdrv5 vdd 0 vneg rwl5b rwl5 puca_wldrv
-crwl5 rwl5 0 30f
+crwl5 rwl5 0 39f
 xgate5 0 rwl5 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
 xbrwl6 rwl6s 0 0 vdd vdd rwl6b sky130_fd_sc_hd__buf_2
 xdrv6 vdd 0 vneg rwl6b rwl6 puca_wldrv
-crwl6 rwl6 0 30f
+crwl6 rwl6 0 39f
 xgate6 0 rwl6 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
 xbrwl7 rwl7s 0 0 vdd vdd rwl7b sky130_fd_sc_hd__buf_2
 xdrv7 vdd 0 vneg rwl7b rwl7 puca_wldrv
-crwl7 rwl7 0 30f
+crwl7 rwl7 0 39f
 xgate7 0 rwl7 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
 xbrwl8 rwl8s 0 0 vdd vdd rwl8b sky130_fd_sc_hd__buf_2
 xdrv8 vdd 0 vneg rwl8b rwl8 puca_wldrv
-crwl8 rwl8 0 30f
+crwl8 rwl8 0 39f
 xgate8 0 rwl8 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
 xbrwl9 rwl9s 0 0 vdd vdd rwl9b sky130_fd_sc_hd__buf_2
 xdrv9 vdd 0 vneg rwl9b rwl9 puca_wldrv
-crwl9 rwl9 0 30f
+crwl9 rwl9 0 39f
 xgate9 0 rwl9 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
 xbrwl10 rwl10s 0 0 vdd vdd rwl10b sky130_fd_sc_hd__buf_2
 xdrv10 vdd 0 vneg rwl10b rwl10 puca_wldrv
-crwl10 rwl10 0 30f
+crwl10 rwl10 0 39f
 xgate10 0 rwl10 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
 xbrwl11 rwl11s 0 0 vdd vdd rwl11b sky130_fd_sc_hd__buf_2
 xdrv11 vdd 0 vneg rwl11b rwl11 puca_wldrv
-crwl11 rwl11 0 30f
+crwl11 rwl11 0 39f
 xgate11 0 rwl11 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
 xbrwl12 rwl12s 0 0 vdd vdd rwl12b sky130_fd_sc_hd__buf_2
 xdrv12 vdd 0 vneg rwl12b rwl12 puca_wldrv
-crwl12 rwl12 0 30f
+crwl12 rwl12 0 39f
 xgate12 0 rwl12 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
 xbrwl13 rwl13s 0 0 vdd vdd rwl13b sky130_fd_sc_hd__buf_2
 xdrv13 vdd 0 vneg rwl13b rwl13 puca_wldrv
-crwl13 rwl13 0 30f
+crwl13 rwl13 0 39f
 xgate13 0 rwl13 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
 xbrwl14 rwl14s 0 0 vdd vdd rwl14b sky130_fd_sc_hd__buf_2
 xdrv14 vdd 0 vneg rwl14b rwl14 puca_wldrv
-crwl14 rwl14 0 30f
+crwl14 rwl14 0 39f
 xgate14 0 rwl14 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
 xbrwl15 rwl15s 0 0 vdd vdd rwl15b sky130_fd_sc_hd__buf_2
 xdrv15 vdd 0 vneg rwl15b rwl15 puca_wldrv
-crwl15 rwl15 0 30f
+crwl15 rwl15 0 39f
 xgate15 0 rwl15 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
 
 * column
@@ -220,8 +220,8 @@ xc12 wwl12 rwl12 wbl wblb rbl vdd 0 puca_bitcell
 xc13 wwl13 rwl13 wbl wblb rbl vdd 0 puca_bitcell
 xc14 wwl14 rwl14 wbl wblb rbl vdd 0 puca_bitcell
 xc15 wwl15 rwl15 wbl wblb rbl vdd 0 puca_bitcell
-* rbl wire, an estimate for 16 rows of metal 2 until the array is drawn
-crbl rbl 0 20f
+* rbl wire: the extracted 31.3 fF of the drawn column and 3 fF of metal to the sense amplifier
+crbl rbl 0 34f
 
 * read path
 xsense vdd 0 rbl vref sae pre_b clamp q puca_sense

@@ -195,6 +195,8 @@ xpre14 rbls14 pre_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 p
 .tran 5n {tstop}
 .save v(q) v(rwl7) v(rwl8) v(rbls15) v(vref)
 
+* KLU: on the extracted array a run takes about 1 minute at ss against 2.4 with the default solver
+.options klu
 .control
 let half = vdd / 2
 let tone = t0 + 3 * tcyc

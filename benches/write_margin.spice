@@ -29,7 +29,9 @@ xholdzero vneg rwl zero zero rbl vdda 0 puca_bitcell
 * most 1 s: a written 1 leaves a pulse near the flip level at about a third of VDD, and the cell
 * pulls it up over about 1 ms; with steps of up to 100 s the solver jumped over that pull-up and
 * lost cells that had been written
-tran 1n 1e4 0 1
+
+* a short run for the supply and rail levels
+tran 1n 2n
 let supply_now = v(vdda)[0]
 let rail_now = v(vneg)[0]
 set supply_value = $&supply_now

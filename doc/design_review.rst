@@ -4,7 +4,8 @@ Design review
 The plan of the macro was reviewed before design by reviewers who had only the specification and the
 plan, and again later from the plan and the specification alone. Each finding below is a failing case
 that they worked through by hand. The table gives its severity, what was done about it and the bench,
-row or run that covers it. Cases found later in simulation are in the design notes.
+row or run that covers it. Cases found later in simulation are in the design notes, except those found
+while the array was drawn, which are entered here from R33 on.
 
 .. list-table::
    :header-rows: 1
@@ -260,3 +261,61 @@ row or run that covers it. Cases found later in simulation are in the design not
      - The sweep reads exactly all zeros, then all ones, at every code; the bounding backgrounds are read
        only in the end read-backs and the mismatch run.
      - ``trim``, ``post_trim_ends``
+   * - R33
+     - The diffusion that MN1 and MN7 share on Q was given whole to MN1 in the schematic, which counts
+       MN7's gate edge as sidewall (1.0 um of n+ sidewall on Q against 0.58 um drawn).
+     - serious
+     - The schematic splits the shared diffusion between the two devices as Magic's extraction does; the
+       stored 1 at sf, 25 C, 1.78 V went from 0.61 back to 0.926 VDDA.
+     - ``stored_one`` at every corner on the drawn areas
+   * - R34
+     - The cells at the edge of the array lack the shared diffusions of an inner cell: rows 0 and 15 keep a
+       whole RBL drain, columns 0 and 15 a whole outer MN2 drain.
+     - moderate
+     - None in the drawing: no dummy ring. The extracted netlist carries the edge cells as drawn, and the
+       whole-macro benches read and hold them.
+     - ``function``, ``read_access``, ``array_standby`` on the extracted array
+   * - R35
+     - An extraction of capacitance only drops the resistance of the array's lines.
+     - moderate
+     - puca_wires keeps the resistance of each line across the drawn array, lumped ahead of the extracted
+       capacitance, with 20 um of metal to the periphery.
+     - ``read_access``, ``function``
+   * - R36
+     - Magic's netlist of the array, with 18,555 coupling capacitors and each finger a device, is too slow
+       for the whole-array benches within CI's time.
+     - serious
+     - The benches simulate the same extraction with fingers merged and coupling grounded at both ends
+       (scripts/reduce_extraction.tcl, with its tests); the neglected Miller share in a read is about
+       3 mV on RBL. Signoff matches that netlist to the schematic.
+     - ``pex`` and ``lvs`` of the analog configuration; ``tests/test_reduce_extraction.tcl``
+   * - R37
+     - The drawn cell is 9.2 um tall against the estimated 6.4 um, so each read bitline carries 31.3 fF of
+       wire instead of about 18 fF.
+     - moderate
+     - The column and trim benches take 34 fF on RBL and 39 fF on each RWL from the extraction; the
+       whole-array benches simulate the extraction itself.
+     - ``column_read``, ``trim_window``, ``post_trim_ends``, ``post_trim_mismatch``, ``read_access``
+   * - R38
+     - The row on read access of the extracted column is judged by signoff only once every block in its
+       bench is drawn, and the periphery is still schematic.
+     - moderate
+     - The row stays in the pending list with a reason that starts with 'tool:'; the same bench on the
+       extracted array with the schematic periphery runs in both configurations and gives the figure.
+     - ``read_access`` on the extracted array
+   * - R39
+     - The column, trim and mismatch benches build the critical column from the schematic cell, which
+       has the drawn junction areas but not the wiring inside the cell (5.66 fF on Q and 5.00 fF on QB in
+       the extraction). A fresh 1 charged through MN7 within the write pulse then meets less capacitance
+       than in the drawn cell.
+     - moderate
+     - Not in the column benches yet. The whole-macro benches write and read every cell of the extracted
+       array, wiring included, at every corner, and read_access reads a fresh 1 of the far column on it.
+     - ``function``, ``read_access`` on the extracted array
+   * - R40
+     - On the drawn loads the fresh 1 at fs, 1.62 V, 0 C left RBL at 1.158 V against VREF 1.152 V at the
+       strobe of the end read-back, a margin of -0.14 codes.
+     - serious
+     - t_SAE from 4 to 5 ns; the trim margin at fs is then 4.49 codes and read access at ss 3.43 ns on
+       the extracted array.
+     - ``trim_margin``, ``post_trim_ends``, ``read_access``

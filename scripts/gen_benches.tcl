@@ -183,9 +183,10 @@ proc bench {file title sequence settings} {
             foreach prefix {wbl wbld wblb wblbd rbl rbls} { lappend oxide_nets xdut.$prefix$column }
             foreach net {db wbl_n wblb_n wbl_s wblb_s} { lappend oxide_nets xdut.xwrdrv$column.$net }
         }
+        # the array is simulated as extracted, whose nets are flat: xcell_0_0/q is xcell_0_0_q
         for {set row 0} {$row < $rows} {incr row} {
             for {set column 0} {$column < $columns} {incr column} {
-                lappend oxide_nets xdut.xarray.xcell_${row}_$column.q xdut.xarray.xcell_${row}_$column.qb
+                lappend oxide_nets xdut.xarray.xcell_${row}_${column}_q xdut.xarray.xcell_${row}_${column}_qb
             }
         }
         foreach net $oxide_nets { lappend saves v($net) }
@@ -414,7 +415,8 @@ proc standby_bench {file} {
         }
     }
 
-    puts $f "\n.options gmin=1e-18"
+    puts $f "\n* KLU: on the extracted array it solves each step about twice as fast as the default solver"
+    puts $f ".options gmin=1e-18 klu"
     puts $f ".control"
     puts $f "save [join [lsort -unique $saves] { }]"
     puts $f "tran 1u $stop 0 100"

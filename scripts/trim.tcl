@@ -54,7 +54,8 @@ set code_nom [dict get $timing code_nom]
 # the wordline trails the clock by tdec and the write data is held trel past the wordline fall
 set tdec 0.5
 set trel 0.5
-set read_high 5.5
+# the strobe stays high 1.5 ns, for the latch and its output stage
+set read_high [expr {$tsae + 1.5}]
 set read_low 2.5
 set write_high [expr {$tdec + $twpulse + $trel + 1.0}]
 set write_low 2.0
@@ -318,13 +319,14 @@ proc column_netlist {signals {loads 1}} {
     lappend lines ""
 
     # active-low selects through the macro's wordline driver, each row loaded with its wire
-    # and the read-port gates of the 15 other columns
+    # and the read-port gates of the 15 other columns; wire loads as extracted from the drawn
+    # array (35.6 fF a row, 31.3 fF a read bitline) with 3 fF of metal to the periphery
     lappend lines "* read wordlines"
     for {set row 0} {$row < $rows} {incr row} {
         lappend lines "vrwl$row rwl${row}_in 0 [pwl {{vdd}} 0 [dict get $signals rwl$row]]"
         lappend lines "xbrwl$row rwl${row}_in 0 0 vdd vdd rwl${row}_b sky130_fd_sc_hd__buf_2"
         lappend lines "xdrv$row vdd 0 vneg rwl${row}_b rwl$row puca_wldrv"
-        lappend lines "crwl$row rwl$row 0 30f"
+        lappend lines "crwl$row rwl$row 0 39f"
         lappend lines "xgate$row 0 rwl$row 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0"
     }
     lappend lines ""
@@ -333,7 +335,7 @@ proc column_netlist {signals {loads 1}} {
     for {set row 0} {$row < $rows} {incr row} {
         lappend lines "xc$row wwl$row rwl$row wbl wblb rbl vdd 0 puca_bitcell"
     }
-    lappend lines "crbl rbl 0 20f"
+    lappend lines "crbl rbl 0 34f"
     lappend lines ""
 
     lappend lines "* read path"

@@ -2,21 +2,8 @@
 # Each case file starts with "# expect" and either "concurrent KB" or "error", then timing lines.
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here check.tcl]
 source [file join $here .. scripts ci_times.tcl]
-
-set passed 0
-set failed 0
-
-proc check {name problem} {
-    global passed failed
-    if {$problem eq ""} {
-        puts "PASS $name"
-        incr passed
-    } else {
-        puts "FAIL $name: $problem"
-        incr failed
-    }
-}
 
 foreach path [lsort [glob -directory [file join $here cases] ci_times_*.txt]] {
     set name [string range [file rootname [file tail $path]] 9 end]
@@ -43,5 +30,4 @@ foreach {name order} {bench_table_ascending {{1 2 100 0} {3 4 900 10}} bench_tab
     check $name [expr {$row eq {2 4.0 6.0 900} ? "" : "gave $row, expected 2 4.0 6.0 900"}]
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0 || $passed == 0}]
+finish

@@ -7,7 +7,7 @@ E {}
 T {two alike ULP halves, Q and QB cross-coupled} -120 -260 0 0 0.3 0.3 {}
 T {read port} 560 -260 0 0 0.3 0.3 {}
 T {two fingers of 1.5 um: a fresh 1 of 0.76 V at fs, 0 C leaves N9 in weak inversion, and at this width rbl still empties before the strobe} 660 -60 0 0 0.2 0.2 {}
-T {drain on rbl: kept narrow, it is one of 16 on the bitline} 660 -180 0 0 0.2 0.2 {}
+T {drain on rbl: kept narrow, it is one of 16 on the bitline; the drain contact is shared with the next row} 660 -180 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -200 0 1 {name=p1 lab=WWL}
 C {devices/iopin.sym} -400 -160 0 1 {name=p2 lab=RWL}
 C {devices/iopin.sym} -400 -120 0 1 {name=p3 lab=WBL}
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} -80 120 0 0 {name=l9 lab=WBLB}
 C {devices/lab_pin.sym} -80 160 0 0 {name=l10 lab=WWL}
 C {devices/lab_pin.sym} 0 40 0 0 {name=l11 lab=VDDA}
 C {devices/lab_pin.sym} 0 200 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -160 0 0 {name=MN10 L=0.15 W=0.84 nf=1 mult=1 ad=0.12 as=0.12 pd=1.1 ps=1.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -160 0 0 {name=MN10 L=0.15 W=0.84 nf=1 mult=1 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -190 0 0 {name=l13 lab=RBL}
 C {devices/lab_pin.sym} 580 -160 0 0 {name=l14 lab=RWL}
 C {devices/lab_pin.sym} 620 -130 0 0 {name=l15 lab=RS}

@@ -1,7 +1,7 @@
 * access timing shared by every bench
 .param tclk = 100n
 .param tedge = 100p
-.param tsae = 4n
+.param tsae = 5n
 .param twake = 1u
 .param code_nom = 22
 .param twpulse = 15n

@@ -1,0 +1,5 @@
+* a capacitor with no value
+.subckt cell A B VSS
+X1 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
+C1 A VSS
+.ends cell

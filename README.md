@@ -77,8 +77,10 @@ held at most 15.7 GB in ngspice runs at once against 12 GB; the budget is in the
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every xschem leaf into `build/xschem/`, then runs the whole-macro bench at tt and prints each word written and read |
-| `make check` | runs `signoff run` on every configuration in `signoff/` |
+| `make` | netlists every xschem leaf into `build/xschem/`, draws the array, extracts it, then runs the whole-macro bench at tt and prints each word written and read |
+| `make layout` | draws the bitcell, the 2x2 tile and the 16x16 array with Magic (`layout/puca_array.tcl`), writing GDS and .mag files to `build/layout/` |
+| `make extract` | extracts the drawn array with Magic through `signoff extract` and writes the netlist that the benches simulate (`scripts/reduce_extraction.tcl`) to `build/extracted/` |
+| `make check` | runs `signoff run` on every configuration in `signoff/`: `puca.toml` (kind models, every row of the macro) and `puca_array.toml` (kind analog: DRC, LVS and extraction of the drawn array, read access on it) |
 | `make test` | runs the project's own tests (the trim window and margin computation, the CI time summary) |
 
 `bash .ci/run` is what CI runs: it installs what is missing, builds everything from source, runs
@@ -93,6 +95,8 @@ memory that the runs held at once.
 |---|---|
 | SKY130 PDK (sky130A under `PDK_ROOT`) | device models, xschem symbols, standard cells |
 | xschem | leaf schematics and their netlists |
+| Magic | the layout of the array, with the PDK's device generators; DRC and extraction through signoff |
+| netgen, KLayout | LVS and the PDK's DRC deck, run by signoff |
 | ngspice | every simulation |
 | Tcl (tclsh) | generators of regular netlists and benches, the trim command, tests |
 | signoff | the project's sign-off: it runs the benches at every corner and sample and holds each figure to the specification |
@@ -105,9 +109,10 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. While r
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics (puca_halfcell, puca_bitcell, puca_decoder, puca_wldrv, puca_wrdrv, puca_sense, puca_ref, puca_ctrl) and the scripts that type out the regular ones |
-| `spice/` | levels above the leaves, typed out by `scripts/gen_netlists.tcl`: puca_array, puca_wires (estimated wire loads), puca (the top) |
+| `spice/` | levels above the leaves, typed out by `scripts/gen_netlists.tcl`: puca_array, puca_wires (the wires between the periphery and the drawn array), puca (the top) |
+| `layout/` | the Magic Tcl script that draws the array |
 | `benches/` | ngspice testbenches; the whole-macro ones and the array standby bench are typed out by `scripts/gen_benches.tcl`; `benches/include/timing.spice` holds every timing constant |
 | `scripts/` | generators, the critical-column command (`scripts/trim.tcl`: the trim with its end read-backs and retention, the mismatch run, the retention at 1.2 V) and the CI time summary |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the project's own tests, their cases and the planted faults |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes and the layout plots (`puca_tile.png`, `puca_array.png`, drawn by the command in the design notes) |

@@ -220,7 +220,7 @@ RBL and VREF).
 | String | 38 units, taps at VDD (4 + code) / 38 |
 | Code step | VDD/38 |
 | Nominal code (code_nom) | 22 |
-| t_SAE | 4 ns (unchanged) |
+| t_SAE | 4 ns (unchanged; 5 ns since the array was drawn, see Layout) |
 
 
 ### Column and trim benches as hard as the macro
@@ -580,6 +580,95 @@ with .ic, as the stored-level bench does; at ff, 1.78 V, 105 C it gives 8.767 nA
 minutes, and 33 s in 3 minutes with Gear's method; it was stopped there. At 0 C the storage and driver
 nodes move on currents of femtoamperes, so the step stays small, and the bench needs hours at the cold
 crossings. Those two runs are listed as not made in the pending list.
+
+## Layout
+
+### The drawn array
+layout/puca_array.tcl draws the bitcell with the kit's Magic device generators, mirrors it into a 2x2
+tile and steps the tile 8 by 8. The cell is 10.2 um by 9.2 um (93.8 um2), and the array 163.7 um by
+147.9 um. The two halves are mirror images about the cell's centre line, so every device of half a has
+the orientation and neighbours of its partner in half b. The MP2 pair shares the VDDA well on the centre
+line, with its tap between them, and each MP1 sits in a well of its own with an n-tap to its X1. Every
+cell has two substrate taps to VSS. The outer VDDA drain of MN2 is shared with the next column, and MN10
+is turned so that its RBL contact sits on the row boundary and is shared with the next row. Bitlines,
+VDDA and VSS run vertically on metal2; WWL, RWL, VDDA and VSS run horizontally on metal3, with a second
+VSS rail on metal1. Row ports are labelled on the left edge and column ports on the bottom edge, row 0 at
+the bottom and column 0 at the left, so the cell farthest from the periphery is row 15, column 15.
+
+The cell is taller than the 6.4 um of the first estimate because MP2 is drawn as one upright finger of
+6 um. Two fingers of 3 um on a shared Q drain would cut the height and halve the p+ on Q, but the
+schematic has nf = 1, and the stored levels were closed on one finger.
+
+The write bitline contacts are not shared between rows, because MN7 and MN1 lie across the row. There
+are no dummy rows or columns. The cells at the edge of the array are wired like the others, but rows 0
+and 15 keep a whole RBL drain and columns 0 and 15 a whole outer MN2 drain, which the extracted netlist
+carries. No figure has shown that those cells need the surroundings of an inner cell, so the ring of
+dummies (about 12 % more area) was left out. The wiring on the latch nodes differs between the halves:
+5.66 fF on Q and 5.00 fF on QB in the extraction, from the crossing tracks and the connection of Q to the
+gate of MN9.
+
+### DRC and LVS failures while drawing
+Each of these was met on the way to a clean run of `signoff run signoff/puca_array.toml --only drc,lvs`:
+
+| Failure | Cause | Fix |
+|---|---|---|
+| unknown layer in Magic | the taps were painted as `nsdc` and `psdc` | Magic's names are `nsc` and `psc` |
+| empty tile | the cell was saved to a path that `getcell` did not search | the script runs inside build/layout |
+| diff/tap.9 | the pfet generator draws its n-well 0.31 um past the diffusion at the gate ends | MP2 raised by 0.13 um |
+| nwell.2a | a notch between the drawn well and the generator's well | edges aligned |
+| met1.2 | notches where 0.29 um contact pads met 0.23 um tracks | tracks 0.26 um wide, pads along the track |
+| licon.9 and psdm.5a | a poly contact needs 0.235 um to p+ diffusion | pfet gate contacts 0.32 um from the diffusion |
+| poly.2 | 0.17 um from the MN2 gate contact bar to the end of the MN7 gate | write chain raised by 0.1 um, poly strap on contact pads short of their gate |
+| LVS: RBL shorted to X2 of half b | the RBL via pad overlapped the X2 metal1 track | X2 track moved up |
+| LVS: VSS reached only through the substrate | cutting the metal1 VSS rail around the shared RBL via split VSS | a VSS rail on metal3 at the row boundary, with via2 to the metal2 VSS columns |
+| area 65,331 um2 and hundreds of implant errors in KLayout | a second run loaded the first run's .mag and drew over it | the script deletes its .mag files first |
+
+Sizes are compared by LVS: a scratch copy with MN10 drawn 0.8 um wide failed with W = 0.84 in the
+schematic and 0.8 in the layout.
+
+### A shared diffusion counted on one device
+The first schematic areas after drawing gave the whole diffusion that MN1 and MN7 share on Q to MN1
+(ad = 0.1218 um2, pd = 1.42 um) and none to MN7. With the kit's perimeter convention (the gate edge is
+part of pd), that counts MN7's gate edge as sidewall: 1.0 um of n+ sidewall on Q against 0.58 um drawn.
+The stored 1 fell to 0.61 VDDA at sf, 25 C, 1.78 V, against 0.9 (`signoff sim signoff/puca.toml
+stored_levels --corner sf`). Magic's extraction splits the diffusion between the two devices (0.0609 um2
+and 0.71 um each), and the schematic now does the same; the stored 1 is then 0.926 VDDA there.
+
+### Loads after drawing
+The extraction is of capacitance only, as the specification asks. puca_wires no longer carries the
+array's estimated capacitance; it keeps 20 um of metal from the periphery to the array edge (3 fF at the
+driver) and, in series, the resistance of each line across the drawn array, lumped ahead of the
+extracted capacitance, which overstates the delay of the distributed line. The column and trim benches,
+which build the critical column from the schematic cell, take their wire loads from the extraction: 34 fF
+on RBL (31.3 fF extracted with its coupling, 3 fF to the sense amplifier) and 39 fF on each RWL (35.6 fF
+and 3 fF), against the 20 and 30 fF that the first estimate gave.
+
+### The cold fresh 1 at fs on the drawn loads
+With the drawn loads (34 fF on RBL against 20 fF) and the drawn areas, the trim at fs kept its window
+(first 15, last 31, code 23), but its end read-back at 1.62 V, 0 C left the weakest 1 at 1.158 V against
+VREF 1.152 V at the strobe: trim_margin -0.14 codes against at least 1 (`signoff sim signoff/puca.toml
+trim --corner fs`, t_SAE 4 ns). column_read at fs left RBL of the fresh 1 at 0.788 V. t_SAE is now 5 ns,
+and the strobe of the column benches stays high 1.5 ns after it as before, so their read cycle is 9 ns.
+The same trim then gives trim_margin 4.49 codes (weakest 1 at 0.960 V), and column_read at fs leaves RBL
+of the fresh 1 at 0.480 V. The read access of the extracted array at ss, taken at t_SAE, grows by the same
+1 ns, to 3.43 ns (`signoff sim signoff/puca.toml read_access --corner ss`); the earliest strobe that reads
+both bounding cases there is 3.24 ns.
+
+### Magic's netlist too slow for the whole-array benches
+Magic's extraction of the array holds 3,840 devices (each finger of MN2 and MN9 is a device of its own)
+and 20,428 capacitors, 18,555 of them between two signal nets. On it, the read_access bench at ss did
+not finish the first of its eight runs within the 10 minutes of its time-out (`signoff run
+signoff/puca_array.toml`), and the standby bench at ff ran for 26 CPU-minutes without finishing
+against about 400 s on the schematic (`signoff sim signoff/puca.toml standby --corner ff`, stopped).
+The benches now simulate a reduced form of the same extraction, written by scripts/reduce_extraction.tcl
+(`make extract`): the fingers on the same four nets are merged into one device of nf fingers, as in the
+schematic, and every coupling capacitor is moved to ground at both of its nets. The nets, the device
+sizes and the junction areas are Magic's. Grounding a coupling capacitor is exact while the neighbour is
+quiet and misses its Miller share when the neighbour switches; the largest such case in a read is the
+selected RWL rising against RBL, 63 aF a cell, about 3 mV on the 34 fF of RBL. With KLU as the linear
+solver as well, a run of read_access at ss took 370 CPU-seconds on the grounded netlist, against 399 on
+the schematic. Signoff checks that this netlist matches the schematic and holds at least half of
+Magic's capacitance (it holds 9.56 pF of 6.33 pF, each coupling capacitor being counted at both ends).
 
 ## Simulation time
 
