@@ -80,8 +80,9 @@ held at most 15.7 GB in ngspice runs at once against 12 GB; the budget is in the
 | `make` | netlists every xschem leaf into `build/xschem/`, draws the array, extracts it, then runs the whole-macro bench at tt and prints each word written and read |
 | `make layout` | draws the bitcell, the 2x2 tile and the 16x16 array with Magic (`layout/puca_array.tcl`), writing GDS and .mag files to `build/layout/` |
 | `make extract` | extracts the drawn array with Magic through `signoff extract` and writes the netlist that the benches simulate (`scripts/reduce_extraction.tcl`) to `build/extracted/` |
+| `make plots` | draws `doc/puca_tile.png` and `doc/puca_array.png` from the GDS with KLayout (`PYTHON_EXE` names a Python with the klayout module) |
 | `make check` | runs `signoff run` on every configuration in `signoff/`: `puca.toml` (kind models, every row of the macro) and `puca_array.toml` (kind analog: DRC, LVS and extraction of the drawn array, read access on it) |
-| `make test` | runs the project's own tests (the trim window and margin computation, the CI time summary) |
+| `make test` | runs the project's own tests (the trim window and margin computation, the CI time summary, the reduction of the extracted array) |
 
 `bash .ci/run` is what CI runs: it installs what is missing, builds everything from source, runs
 `make test` and then `make check`, and prints the wall time, CPU time and peak memory of each bench. For
@@ -115,4 +116,4 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. While r
 | `scripts/` | generators, the critical-column command (`scripts/trim.tcl`: the trim with its end read-backs and retention, the mismatch run, the retention at 1.2 V) and the CI time summary |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the project's own tests, their cases and the planted faults |
-| `doc/` | design review table, design notes and the layout plots (`puca_tile.png`, `puca_array.png`, drawn by the command in the design notes) |
+| `doc/` | design review table, design notes and the layout plots (`puca_tile.png`, `puca_array.png`, drawn by `make plots`) |

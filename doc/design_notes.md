@@ -593,7 +593,8 @@ cell has two substrate taps to VSS. The outer VDDA drain of MN2 is shared with t
 is turned so that its RBL contact sits on the row boundary and is shared with the next row. Bitlines,
 VDDA and VSS run vertically on metal2; WWL, RWL, VDDA and VSS run horizontally on metal3, with a second
 VSS rail on metal1. Row ports are labelled on the left edge and column ports on the bottom edge, row 0 at
-the bottom and column 0 at the left, so the cell farthest from the periphery is row 15, column 15.
+the bottom and column 0 at the left, so the cell farthest from the periphery is row 15, column 15. The
+pictures doc/puca_tile.png and doc/puca_array.png are drawn from the GDS by `make plots`.
 
 The cell is taller than the 6.4 um of the first estimate because MP2 is drawn as one upright finger of
 6 um. Two fingers of 3 um on a shared Q drain would cut the height and halve the p+ on Q, but the
@@ -653,6 +654,17 @@ The same trim then gives trim_margin 4.49 codes (weakest 1 at 0.960 V), and colu
 of the fresh 1 at 0.480 V. The read access of the extracted array at ss, taken at t_SAE, grows by the same
 1 ns, to 3.43 ns (`signoff sim signoff/puca.toml read_access --corner ss`); the earliest strobe that reads
 both bounding cases there is 3.24 ns.
+
+### Standby at tt past its time-out on the extracted array
+In the sign-off run of CI on commit a1b0199 the standby bench at tt (1.7 V, 25 C) did not reach the end of
+its 1e4 s transient within its 20-minute limit, while at ff it took 307 s and met its rows (10.87 nA,
+every cell kept). On the schematic array the tt run had taken about 7 minutes. By hand, on the same
+extracted array, it ran 19 CPU-minutes with ngspice's default solver and 9 CPU-minutes with Gear
+integration (with and without KLU) without finishing, and those runs were stopped. At ff the default
+solver took 616 s against 294 s with KLU, so the bench keeps KLU. The likely cause is the slower settling
+of the inner nodes at 25 C, where gmin is 1e-18 and the nodes of the extracted cell carry their wiring
+capacitance, but it was not shown. standby_settled and standby_cells_kept stay in the pending list
+for tt; the binding array_standby row at ff is met on the extracted array.
 
 ### Magic's netlist too slow for the whole-array benches
 Magic's extraction of the array holds 3,840 devices (each finger of MN2 and MN9 is a device of its own)
