@@ -35,43 +35,50 @@ pfet_01v8 only.
 
 ## Results
 
-The table gives each row as measured by the sign-off run of CI on the schematic (`bash .ci/run` on a clean
-clone of commit 7012a75, 2026-12-25, signoff 1.6c, report in `build/signoff/puca/`), worst over the corners
-and samples of the row. No figure comes from an extracted layout or from a model yet. The commits after
-7012a75 change only documents and the wording of one pending reason.
+The table gives each row as measured by the sign-off run of CI (`bash .ci/run` on a clean clone of commit
+f585067, 2026-12-25, signoff 1.6c, reports in `build/signoff/puca/` and `build/signoff/puca_array/`), worst
+over the corners and samples of the row. The whole-macro benches (function, standby, supply current, read
+access, unselected wordlines, oxide of the whole macro) simulate the drawn array as extracted, with the
+periphery as schematics; every other figure comes from the schematic. No figure comes from a model yet.
 
-| Row | Limit | Figure, worst case | Where | State |
-|---|---|---|---|---|
-| function_typical | 0 bits | 0 bits | tt | met |
-| function | 0 bits | 0 bits | every corner | met |
-| array_standby | at most 20 nA | 8.77 nA | ff, 1.78 V, 105 C | met |
-| supply_current | at most 100 uA | 34.7 uA | tt, 1.7 V, 25 C | met |
-| read_access | at most 5 ns | 2.67 ns | ss, 1.62 V, 0 C | met |
-| trim_window | at least 6 codes | 16 codes | sf, 25 C, 1.7 V | met |
-| post_trim_ends | 0 bits | 0 bits | every corner | met |
-| post_trim_mismatch | 0 bits | 0 bits | tt, 200 samples | met |
-| hold_margin | at least 300 mV | 429.7 mV | tt, 1.62 V, 0 C, sample 199 | met |
-| write_margin | at least 400 mV | 789.1 mV | fs, 1.62 V, 0 C | met |
-| retention_1v2 (stretch) | 0 bits | 0 bits | tt | met |
-| standby_typical (stretch) | at most 1 nA | 0.092 nA | tt | met |
-| stored_one, stored_zero (project) | at least 0.9, at most 0.1 VDDA | 0.927, 0.065 VDDA | sf, 25 C, 1.78 V | met |
-| cell_kept_hot, cell_kept_cold, standby_cells_kept (project) | 0 cells | 0 | every corner | met |
-| write_disturb (project) | 0 cells | 0 | every corner | met |
-| trim_margin (project) | at least 1 code | 5.1 codes | fs | met |
-| trim_holes, trim_code_nominal (project) | 0 codes; code 22 | 0; 22 | every corner; tt | met |
-| retention_long (project) | 0 bits | 0 bits | every corner, hot at 1.78 V and cold at 1.62 V | met |
-| settled-point rows (project) | 5 mV or 1 % | 0.46 mV, 0.58 % | ff; tt | met |
-| unselected_wordlines (project) | at most 0 mV | -172.7 mV | ff | met |
-| late_inputs_and_sleep (project) | 0 bits | 0 | every corner | met |
-| oxide_peak, oxide_peak_macro (project) | at most 1.98 V | 2.039 V | ff | missed, pending |
-| code_settle (project) | at most 2000 ns | 326 ns | ss | met |
+| Row | Limit | Figure, worst case | Where | Source | State |
+|---|---|---|---|---|---|
+| function_typical | 0 bits | 0 bits | tt | extracted array | met |
+| function | 0 bits | 0 bits | every corner | extracted array | met |
+| array_standby | at most 20 nA | 10.87 nA | ff, 1.78 V, 105 C | extracted array | met |
+| supply_current | at most 100 uA | 38.2 uA | tt, 1.7 V, 25 C | extracted array | met |
+| read_access | at most 5 ns | 3.43 ns | ss, 1.62 V, 0 C | extracted array | met |
+| read_access_extracted | at most 5 ns | 3.43 ns | ss, 1.62 V, 0 C | extracted array | pending (tool: judged only once the periphery is drawn) |
+| trim_window | at least 6 codes | 16 codes | sf, 25 C, 1.7 V | schematic | met |
+| post_trim_ends | 0 bits | 0 bits | every corner | schematic | met |
+| post_trim_mismatch | 0 bits | 0 bits | tt, 200 samples | schematic | met |
+| hold_margin | at least 300 mV | 429.7 mV | tt, 1.62 V, 0 C, sample 137 | schematic | met |
+| write_margin | at least 400 mV | 671.8 mV | ss, 1.62 V, 105 C | schematic | met |
+| retention_1v2 (stretch) | 0 bits | 0 bits | tt | schematic | met |
+| standby_typical (stretch) | at most 1 nA | not measured | tt | extracted array | the run passed its 20-minute limit |
+| stored_one, stored_zero (project) | at least 0.9, at most 0.1 VDDA | 0.926, 0.065 VDDA | sf, 25 C, 1.78 V | schematic | met |
+| cell_kept_hot, cell_kept_cold (project) | 0 cells | 0 | every corner | schematic | met |
+| standby_cells_kept, standby_settled (project) | 0 cells; 1 % | 0; 0.014 % at ff, not measured at tt | ff; tt | extracted array | pending at tt |
+| write_disturb (project) | 0 cells | 0 | every corner | schematic | met |
+| trim_margin (project) | at least 1 code | 4.49 codes | fs | schematic | met |
+| trim_holes, trim_code_nominal (project) | 0 codes; code 22 | 0; 22 | every corner; tt | schematic | met |
+| retention_long (project) | 0 bits | 0 bits | every corner, hot at 1.78 V and cold at 1.62 V | schematic | met |
+| settled-point rows of the cell and the column (project) | 5 mV | 0.88 mV | ff | schematic | met |
+| unselected_wordlines (project) | at most 0 mV | -173.0 mV | ff | extracted array | met |
+| late_inputs_and_sleep (project) | 0 bits | 0 | every corner | schematic | met |
+| oxide_peak, oxide_peak_macro (project) | at most 1.98 V | 2.039 V | ff | schematic; extracted array | missed, pending |
+| code_settle (project) | at most 2000 ns | 326 ns | ss | schematic | met |
 
-The run ended SIGNOFF OPEN: every item that failed is in `signoff/pending`, namely the two oxide rows and
-the rows of the model and the trim-search controller, which are not built yet; the drawn array is not
-built either and is listed there too. The planted fault on the bitcell's wordline was caught by
-write_margin. The sign-off run took 332.6
-CPU-minutes of ngspice against a budget of 150, 94.6 minutes of wall time with four runs at once, and
-held at most 15.7 GB in ngspice runs at once against 12 GB; the budget is in the pending list.
+The drawn array (`signoff/puca_array.toml`) has no DRC error in the PDK's KLayout deck or in Magic's full
+rules, its LVS matches the schematic (3,072 devices, 82 ports), and it covers 24,211 um2 (cells of 10.2 by
+9.2 um). The planted layout fault (the WBL and WBLB labels exchanged) was caught by LVS, and the planted
+bitcell fault by write_margin.
+
+Both configurations ended SIGNOFF OPEN: every item that failed is in `signoff/pending`. CI took 79.6
+minutes of wall time with four runs at once, 255.4 CPU-minutes of ngspice (249.9 for `puca.toml`, 5.5 for
+`puca_array.toml`; the standby run at tt that passed its limit is not counted) against a budget of 150,
+and held at most 15.7 GB in ngspice runs at once against 12 GB; the budget is in the pending list. The
+commits after f585067 change only documents.
 
 ## Use
 

@@ -782,3 +782,31 @@ trim, now about 11 CPU-minutes a corner with the 15 other latches on VREF as one
 margin and its fault grew from 679 and 771 CPU-seconds in the run of c44423d to 1404 and 1569, after
 commit 6737164 made the bench follow the pull-up of the written 1 to its settled level. The budget is
 listed as unmet in the pending list.
+
+### CPU time and memory with the drawn array
+`bash .ci/run` on a clean clone of commit f585067 took 79.6 minutes of wall time with four runs at once,
+255.4 CPU-minutes of ngspice and at most 15.7 GB in ngspice runs at once. By bench, summed over corners,
+samples and faults (the standby run at tt, stopped at its limit, is not counted):
+
+| Bench | Runs | CPU (s) | Peak memory of one run (MB) |
+|---|---|---|---|
+| macro (extracted array) | 5 | 5911 | 4021 |
+| column_mismatch | 200 | 3788 | 519 |
+| trim | 55 | 2367 | 543 |
+| periphery | 5 | 727 | 1383 |
+| hold_margin | 400 | 433 | 36 |
+| fault on write_margin | 10 | 324 | 59 |
+| read_access in puca_array.toml (extracted array) | 1 | 329 | 2825 |
+| standby at ff (extracted array) | 1 | 306 | 3176 |
+| active_current (extracted array) | 1 | 289 | 3914 |
+| read_access (extracted array) | 1 | 282 | 2825 |
+| column_read | 5 | 234 | 837 |
+| write_margin | 10 | 233 | 59 |
+| stored_levels | 25 | 70 | 56 |
+| retention (1.2 V) | 3 | 28 | 542 |
+| write_disturb | 5 | 3 | 42 |
+
+The write margin and its fault dropped from 1404 and 1569 CPU-seconds to 233 and 324. Its first
+transient, which only reads the supply and rail levels, ran to 1e4 s and now runs 2 ns, which accounts
+for at most a tenth of that; the rest of the drop was not analysed. The budget stays unmet and is in the
+pending list.
