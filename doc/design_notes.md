@@ -666,6 +666,22 @@ of the inner nodes at 25 C, where gmin is 1e-18 and the nodes of the extracted c
 capacitance, but it was not shown. standby_settled and standby_cells_kept stay in the pending list
 for tt; the binding array_standby row at ff is met on the extracted array.
 
+### What moved with the drawn cell
+Figures of the CI run of commit 7012a75 (schematic, estimated wire loads, t_SAE 4 ns) against those of
+the CI run of f585067 (drawn areas, extracted array in the whole-macro benches, t_SAE 5 ns), worst case:
+
+| Row | Before | After |
+|---|---|---|
+| array_standby, ff | 8.77 nA | 10.87 nA (extracted array) |
+| supply_current, tt | 34.7 uA | 38.2 uA (extracted array) |
+| read_access, ss | 2.67 ns | 3.43 ns (extracted array) |
+| write_margin | 789.1 mV (fs, 0 C) | 671.8 mV (ss, 105 C) |
+| hold_margin | 429.7 mV | 429.7 mV |
+| stored_one, stored_zero, sf, 25 C, 1.78 V | 0.927, 0.065 VDDA | 0.926, 0.065 VDDA |
+| trim_window | 16 codes | 16 codes |
+| trim_margin, fs | 5.1 codes | 4.49 codes |
+| function, post_trim_ends, post_trim_mismatch, retention_long | 0 bits | 0 bits |
+
 ### Magic's netlist too slow for the whole-array benches
 Magic's extraction of the array holds 3,840 devices (each finger of MN2 and MN9 is a device of its own)
 and 20,428 capacitors, 18,555 of them between two signal nets. On it, the read_access bench at ss did
