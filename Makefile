@@ -8,14 +8,15 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tools generate netlist layout extract plots macro test check clean
+.PHONY: all tools generate netlist layout extract plots figures macro trim-sweep test check clean
 
 all: netlist layout macro
 
 tools:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "error: no sky130A xschemrc under PDK_ROOT ($(PDK_ROOT))"; exit 1; }
-	@for tool in xschem ngspice tclsh magic netgen klayout signoff; do \
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "error: no OpenROAD flow under FLOW_HOME ($(FLOW_HOME))"; exit 1; }
+	@for tool in xschem ngspice tclsh magic netgen klayout signoff iverilog vvp yosys openroad; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; done
 
 # the generated schematics, levels and benches come again from their scripts
@@ -62,14 +63,26 @@ plots: layout
 	    v.save_image("doc/" + cell + ".png", width, int(width * c.dbbox().height() / c.dbbox().width()))) \
 	   for cell, width in (("puca_tile", 600), ("puca_array", 800))]'
 
+# the datasheet's electrical tables and curves, from the sign-off runs of the last make check
+RUN_LABEL ?= the last make check
+figures:
+	tclsh scripts/electrical_table.tcl "$(RUN_LABEL)" doc/datasheet.md
+	tclsh scripts/plots.tcl build/signoff/puca doc/trim_sweep.md doc
+
 macro: netlist extract
 	signoff sim signoff/puca.toml macro --corner tt --out build/signoff/macro
 	@grep -h "^wrote row\|^read row" build/signoff/macro/spec/macro/tt/run.log
+
+# the trim window against supply and temperature at every corner, from the model (about 25
+# model bench runs); the record is committed
+trim-sweep: netlist
+	tclsh scripts/trim_sweep.tcl build/sweep doc/trim_sweep.md
 
 test: tools
 	tclsh tests/test_trim_window.tcl
 	tclsh tests/test_ci_times.tcl
 	tclsh tests/test_reduce_extraction.tcl
+	tclsh tests/test_model.tcl
 
 check: netlist layout extract
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/"; exit 1; }

@@ -5,7 +5,7 @@ The plan of the macro was reviewed before design by reviewers who had only the s
 plan, and again later from the plan and the specification alone. Each finding below is a failing case
 that they worked through by hand. The table gives its severity, what was done about it and the bench,
 row or run that covers it. Cases found later in simulation are in the design notes, except those found
-while the array was drawn, which are entered here from R33 on.
+while the array was drawn and the model was built, which are entered here from R33 on.
 
 .. list-table::
    :header-rows: 1
@@ -261,6 +261,16 @@ while the array was drawn, which are entered here from R33 on.
      - The sweep reads exactly all zeros, then all ones, at every code; the bounding backgrounds are read
        only in the end read-backs and the mismatch run.
      - ``trim``, ``post_trim_ends``
+   * - R32
+     - No circuit fault moved a figure of the model, although one of the two circuit faults must.
+     - moderate
+     - A planted fault leaves the three string units above the top tap of the reference out
+       (tests/faults/reference_top_units.patch). It moves VREF of every code, which the model bench
+       extracts, and the trim at tt then finds code 21 instead of 22. The fault named in the plan, a
+       finger of the read stack left out, was not used: read_access simulates the extracted array, which
+       a change to the schematic cell does not reach, and at every corner the bitline of a fresh 1 is
+       near VSS at the strobe, so the trim rows at 25 C would not move either.
+     - ``trim_code_nominal`` (the fault's entry); model bench
    * - R33
      - The diffusion that MN1 and MN7 share on Q was given whole to MN1 in the schematic, which counts
        MN7's gate edge as sidewall (1.0 um of n+ sidewall on Q against 0.58 um drawn).
@@ -319,3 +329,22 @@ while the array was drawn, which are entered here from R33 on.
      - t_SAE from 4 to 5 ns; the trim margin at fs is then 4.49 codes and read access at ss 3.43 ns on
        the extracted array.
      - ``trim_margin``, ``post_trim_ends``, ``read_access``
+   * - R41
+     - The sense latch keeps its output when its inputs differ by less than about 20 to 43 mV, and with
+       RBL discharged it cannot decide a 1 while VREF is under about 0.53 to 0.71 V. A model whose
+       latch decides on the sign of RBL - VREF alone reads such cases right where the circuit misreads.
+     - serious
+     - The model bench bisects the set and reset bands and the input floor at each corner, and the
+       model keeps Q inside the band and holds both inputs at the floor or above.
+     - ``model_access`` (model bench); ``tests/test_model.tcl``
+   * - R42
+     - The column benches hold the strobe for 1.5 ns to save time, where the macro holds it for half
+       the clock period. Near the input floor the latch needs longer, so the transistor trim's lower
+       window edge at 25 C and 1.7 V lies 2 to 3 codes above the model's, whose latch was measured with
+       a 6 ns strobe. At sf the transistor trim also loses codes 29 to 31, where a 0 reads as 1, which
+       the model does not show.
+     - moderate
+     - Not changed: the transistor trim is the more pessimistic. The datasheet states the difference,
+       and the trim sweep records the model's window at every corner.
+     - ``trim_window``; ``make trim-sweep``
+

@@ -1,0 +1,63 @@
+// test parameters: typical block figures with a reference that spans 0.30 to 1.00 VDD, so that
+// code 0 lies under the latch floor and code 31 above the bitline of a 0
+localparam real CHAR_VDD_V = 1.7;
+localparam real CHAR_TEMP_C = 25;
+localparam real T_CLK_RWL_NS = 1.70131;
+localparam real T_WRITE_NS = 6.89533;
+localparam real I_READ_FRESH_UA = 106.464;
+localparam real I_READ_SETTLED_UA = 323.895;
+localparam real TAU_RESTORE_NS = 1e+09;
+localparam real C_RBL_FF = 42.5974;
+localparam real I_RBL_DROOP_UA = 0.00323847;
+localparam real V_RWL_STEP_MV = 0.0;
+localparam real V_SET_MV = 29.9927;
+localparam real V_RESET_MV = 31.7505;
+localparam real V_INPUT_FLOOR_V = 0.633447;
+localparam real T_LATCH_A_NS = 0.54024;
+localparam real T_LATCH_B_NS = 0.0244911;
+localparam real TAU_CODE_NS = 75.95;
+localparam real TAU_WAKE_NS = 77.4243;
+localparam real I_CELL_PA = 0.348916;
+localparam real I_ARRAY_NA = 0.0893225;
+localparam real I_STRING_UA = 14.2374;
+localparam real T_CODE_NS = 2000;
+localparam real T_WAKE_NS = 1000;
+localparam real T_SLEEP_WRITE_NS = 20;
+localparam real T_WPULSE_NS = 15;
+function automatic real vref_fraction(input integer code);
+  case (code)
+    0: vref_fraction = 0.300000;
+    1: vref_fraction = 0.322581;
+    2: vref_fraction = 0.345161;
+    3: vref_fraction = 0.367742;
+    4: vref_fraction = 0.390323;
+    5: vref_fraction = 0.412903;
+    6: vref_fraction = 0.435484;
+    7: vref_fraction = 0.458065;
+    8: vref_fraction = 0.480645;
+    9: vref_fraction = 0.503226;
+    10: vref_fraction = 0.525806;
+    11: vref_fraction = 0.548387;
+    12: vref_fraction = 0.570968;
+    13: vref_fraction = 0.593548;
+    14: vref_fraction = 0.616129;
+    15: vref_fraction = 0.638710;
+    16: vref_fraction = 0.661290;
+    17: vref_fraction = 0.683871;
+    18: vref_fraction = 0.706452;
+    19: vref_fraction = 0.729032;
+    20: vref_fraction = 0.751613;
+    21: vref_fraction = 0.774194;
+    22: vref_fraction = 0.796774;
+    23: vref_fraction = 0.819355;
+    24: vref_fraction = 0.841935;
+    25: vref_fraction = 0.864516;
+    26: vref_fraction = 0.887097;
+    27: vref_fraction = 0.909677;
+    28: vref_fraction = 0.932258;
+    29: vref_fraction = 0.954839;
+    30: vref_fraction = 0.977419;
+    31: vref_fraction = 1.000000;
+    default: vref_fraction = 0.0;
+  endcase
+endfunction

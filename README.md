@@ -88,8 +88,10 @@ commits after f585067 change only documents.
 | `make layout` | draws the bitcell, the 2x2 tile and the 16x16 array with Magic (`layout/puca_array.tcl`), writing GDS and .mag files to `build/layout/` |
 | `make extract` | extracts the drawn array with Magic through `signoff extract` and writes the netlist that the benches simulate (`scripts/reduce_extraction.tcl`) to `build/extracted/` |
 | `make plots` | draws `doc/puca_tile.png` and `doc/puca_array.png` from the GDS with KLayout (`PYTHON_EXE` names a Python with the klayout module) |
+| `make figures` | after `make check`, writes the electrical tables of `doc/datasheet.md` (`scripts/electrical_table.tcl`) and draws the datasheet's curves (`scripts/plots.tcl`, with ImageMagick) from the sign-off runs in `build/signoff/` and the trim-sweep record |
+| `make trim-sweep` | runs the model bench at every corner at 25 C and 1.7 V and at the supply and temperature ends, then the trim controller around each model, and records the windows in `doc/trim_sweep.md` (about 25 model runs, 35 minutes on four cores) |
 | `make check` | runs `signoff run` on every configuration in `signoff/`: `puca.toml` (kind models, every row of the macro) and `puca_array.toml` (kind analog: DRC, LVS and extraction of the drawn array, read access on it) |
-| `make test` | runs the project's own tests (the trim window and margin computation, the CI time summary, the reduction of the extracted array) |
+| `make test` | runs the project's own tests (the trim window and margin computation, the CI time summary, the reduction of the extracted array, the model's read bench) |
 
 `bash .ci/run` is what CI runs: it installs what is missing, builds everything from source, runs
 `make test` and then `make check`, and prints the wall time, CPU time and peak memory of each bench. For
@@ -106,6 +108,9 @@ memory that the runs held at once.
 | Magic | the layout of the array, with the PDK's device generators; DRC and extraction through signoff |
 | netgen, KLayout | LVS and the PDK's DRC deck, run by signoff |
 | ngspice | every simulation |
+| Icarus Verilog | the model and the trim controller's testbench |
+| OpenROAD flow scripts, Yosys, OpenROAD | the trim controller on sky130_fd_sc_hd, through the stock flow under `FLOW_HOME` |
+| ImageMagick (`magick`) | turns the SVG curves of `scripts/plots.tcl` into PNG |
 | Tcl (tclsh) | generators of regular netlists and benches, the trim command, tests |
 | signoff | the project's sign-off: it runs the benches at every corner and sample and holds each figure to the specification |
 
@@ -119,8 +124,11 @@ Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. While r
 | `xschem/` | leaf schematics (puca_halfcell, puca_bitcell, puca_decoder, puca_wldrv, puca_wrdrv, puca_sense, puca_ref, puca_ctrl) and the scripts that type out the regular ones |
 | `spice/` | levels above the leaves, typed out by `scripts/gen_netlists.tcl`: puca_array, puca_wires (the wires between the periphery and the drawn array), puca (the top) |
 | `layout/` | the Magic Tcl script that draws the array |
+| `model/` | the real-number SystemVerilog model (`puca.sv`), its read testbench and the typical parameters written by the model bench (`tt/puca_corner.svh`) |
+| `rtl/` | the trim-search controller (`puca_trim.sv`) |
+| `flow/` | the OpenROAD flow configuration of the controller |
 | `benches/` | ngspice testbenches; the whole-macro ones and the array standby bench are typed out by `scripts/gen_benches.tcl`; `benches/include/timing.spice` holds every timing constant |
-| `scripts/` | generators, the critical-column command (`scripts/trim.tcl`: the trim with its end read-backs and retention, the mismatch run, the retention at 1.2 V) and the CI time summary |
+| `scripts/` | generators, the critical-column commands (`scripts/trim.tcl`: the trim with its end read-backs and retention, the mismatch run, the retention at 1.2 V; `scripts/model.tcl`: the model bench; both on `scripts/column.tcl`), the controller's bench and flow commands, the trim sweep, the datasheet's tables and curves, and the CI time summary |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the project's own tests, their cases and the planted faults |
-| `doc/` | design review table, design notes and the layout plots (`puca_tile.png`, `puca_array.png`, drawn by `make plots`) |
+| `doc/` | the datasheet (`datasheet.md`) with its curves, the bench index (`benches.md`), the trim-sweep record, the design review table, design notes and the layout plots (`puca_tile.png`, `puca_array.png`, drawn by `make plots`) |

@@ -698,6 +698,68 @@ solver as well, a run of read_access at ss took 370 CPU-seconds on the grounded 
 the schematic. Signoff checks that this netlist matches the schematic and holds at least half of
 Magic's capacitance (it holds 9.56 pF of 6.33 pF, each coupling capacitor being counted at both ends).
 
+## Model and controller
+
+### The latch keeps its output inside a band
+The first latch deck of the model bench stepped RBL around VREF by 400 mV down to 5 mV, alternating the
+sign so that Q would change on every strobe. At tt it found no decision at 20 mV (`signoff sim
+signoff/puca.toml model --corner tt`, this session's first run): from Q = 0 the latch took VREF - RBL
+above 29.9 mV for a 1, and from Q = 1 RBL - VREF above 31.8 mV for a 0. Between the two the StrongARM
+does not resolve within the strobe and the set-reset output latch keeps its value. With RBL at VSS and Q
+at 0 it also gave no 1 with VREF below 0.663 V, where the VREF input carries too little current. The
+model first decided on the sign of VREF - RBL less an offset, so it would have read right where the
+circuit keeps a stale Q. The bench now bisects both bands and the floor at each corner (20.0 to 43.3 mV
+and 0.53 to 0.71 V over the five corners), and the model keeps Q inside the band and holds both inputs at
+the floor or above. The latch delay is fitted against the overdrive past the band.
+
+### The model's access 5.5 % short at tt
+The first complete model bench at tt gave 3.707 ns for the model against 3.921 ns for the transistor
+read of the column. The latch deck strobed one latch through the buffer, while in the column (and in the
+macro) the buffer drives the strobe input of 16 latches, whose slower edge the isolated deck did not
+have. With the 15 other latches on the strobe, as one instance of multiplicity 15 as in the column, the
+latch delay at 1 V of overdrive rose from 0.39 to 0.54 ns and the error fell to 1.66 %; over the five corners
+it is 1.1 to 2.6 % (`signoff sim signoff/puca.toml model --corner ss,ff,fs,sf`).
+
+### VREF in sleep
+The model first let VREF fall to 0 in sleep. The enable switch of the reference string sits at its
+bottom, so with the string off every tap floats up to VDD; the reference bench of the model starts from
+that state and measures the wake as a fall from VDD (51 to 119 ns time constant). The model now holds
+VREF at VDD in sleep and lets it fall to the code's level after wake.
+
+### The model's window against the transistor trim
+Around the model of tt the trim controller finds the window 11 to 31 and code 21, where the transistor
+trim at tt found 14 to 31 and code 22. Read by hand at codes 11, 13 and 15, the column deck of the model
+bench read a fresh 1 wrong at 11 and 13 and right at 15, while the isolated latch with the reference and
+its kickback, RBL at VSS and a strobe of 6 ns read a 1 at code 11. Neither a resistive RBL nor a
+bitline falling from VDD just before the strobe changed that. The column benches hold the strobe for
+1.5 ns only (read_high in `scripts/column.tcl`), and near the floor the latch needs longer. The macro
+holds it for half the clock period, so the model, whose latch was measured with a 6 ns strobe, follows
+the macro here and the transistor trim is the more pessimistic. At sf, 1.62 V and 105 C the floor
+bisection of the model bench gave 0.566 V with its 6 ns strobe and 0.673 V with a strobe of 1.5 ns
+(the same deck edited by hand). Over the five corners at 25 C and 1.7 V the model's window starts 2 to
+3 codes below the transistor trim's (first codes 14, 14, 13, 15 and 13 at tt, ss, ff, fs and sf in the sign-off run of
+f585067, against 11, 12, 11, 12 and 10 in the trim sweep). Both end at code 31 except at sf, where the transistor trim ends at
+28: there a 0 read as 1 at code 29 with RBL at 1.666 V against VREF at 1.478 V, which the model's
+latch, measured with a 6 ns strobe and RBL held by a source, never does. Neither difference at sf was
+traced further.
+
+### A circuit fault that the model sees
+The fault proposed for the model, one finger of the read-stack device left out, was tried on paper
+first. read_access simulates the extracted array, which a change to the schematic cell does not reach,
+and the rows of the column that the read stack enters run the whole trim at all five corners, about 40
+CPU-minutes for one fault. At 25 C the bitline of a fresh 1 is near VSS at the strobe at every corner
+(0.000 V at tt), so the trim window would not move there either. The planted fault leaves the three
+string units above the top tap of the reference out instead. It moves VREF of every code, which the
+model bench extracts, and `signoff sim signoff/puca.toml trim --corner tt` on a patched copy found the
+window 13 to 29 and code 21, so trim_code_nominal missed by one code.
+
+### Trim controller through the flow
+The controller has 79 flip-flops and 588 cells without fill and taps (5,279 um2 at 25 % utilisation).
+Its port delays follow the built clock tree, so the flow skips the timing repair of its CTS stage and a
+hook reads the SDC again, repairs and legalises after the tree. The hold misses at CTS (21 endpoints)
+took one buffer. `signoff sim signoff/puca.toml controller_flow` gave a setup slack of 74.37 ns at the
+slow corner and a hold slack of 0.175 ns at the fast one, with no routing or antenna violation.
+
 ## Simulation time
 
 ### Whole-macro benches past their time-out
