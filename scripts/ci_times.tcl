@@ -71,6 +71,28 @@ proc times_files {folder} {
     return $found
 }
 
+# Command benches that run no ngspice (Icarus, the OpenROAD flow) leave no timing lines; their wall
+# time runs from signoff's command file, written at the start, to the last write of their log.
+proc command_walls {root {folder ""}} {
+    if {$folder eq ""} {
+        set folder $root
+    }
+    set walls {}
+    if {[file exists [file join $folder command.log.cmd]] && ![llength [times_files $folder]]} {
+        set log [file join $folder command.log]
+        if {![file exists $log]} {
+            error "no command.log beside [file join $folder command.log.cmd]"
+        }
+        set parts [file split [string range $folder [string length $root]+1 end]]
+        lappend walls [join [lrange $parts 0 1] /] \
+            [expr {[file mtime $log] - [file mtime [file join $folder command.log.cmd]]}]
+    }
+    foreach child [glob -nocomplain -directory $folder -type d *] {
+        lappend walls {*}[command_walls $root $child]
+    }
+    return $walls
+}
+
 proc report {root} {
     set files [times_files $root]
     if {![llength $files]} {
@@ -102,6 +124,15 @@ proc report {root} {
     puts [format "%-40s %6s %10.1f %10.1f" "all ngspice runs" "" $total_wall $total_cpu]
     puts [format "ngspice CPU time of the sign-off run: %.1f minutes" [expr {$total_cpu / 60.0}]]
     puts [format "most memory held by ngspice runs at once: %.1f GB" [expr {[concurrent_peak $all] / 1048576.0}]]
+
+    set walls {}
+    foreach {bench wall} [command_walls $root] {
+        dict lappend walls $bench $wall
+    }
+    foreach bench [lsort [dict keys $walls]] {
+        set runs [dict get $walls $bench]
+        puts [format "%-40s %6d %10.1f %10s %12s" $bench [llength $runs] [tcl::mathop::+ {*}$runs] "no ngspice" ""]
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

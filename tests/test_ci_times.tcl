@@ -30,4 +30,22 @@ foreach {name order} {bench_table_ascending {{1 2 100 0} {3 4 900 10}} bench_tab
     check $name [expr {$row eq {2 4.0 6.0 900} ? "" : "gave $row, expected 2 4.0 6.0 900"}]
 }
 
+# wall time of a command bench without ngspice, from the mtimes of its command file and log
+set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ci_times_test_[pid]]
+file delete -force $folder
+file mkdir [file join $folder spec controller_tb tt] [file join $folder spec macro tt]
+foreach {path time} {spec/controller_tb/tt/command.log.cmd 1000 spec/controller_tb/tt/command.log 1007
+        spec/macro/tt/command.log.cmd 1000 spec/macro/tt/command.log 1300} {
+    close [open [file join $folder $path] w]
+    file mtime [file join $folder $path] $time
+}
+set handle [open [file join $folder spec macro tt ngspice.times] w]
+puts $handle "1 2 100 0"
+close $handle
+set walls [command_walls $folder]
+check command_walls [expr {$walls eq {spec/controller_tb 7} ? "" : "gave $walls, expected spec/controller_tb 7"}]
+file delete [file join $folder spec controller_tb tt command.log]
+check command_walls_missing_log [expr {[catch {command_walls $folder}] ? "" : "accepted a run with no command.log"}]
+file delete -force $folder
+
 finish
