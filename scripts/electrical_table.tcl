@@ -157,7 +157,7 @@ foreach config {puca puca_array} {
             set state "met"
         }
         if {[regexp -line "^$config:spec:$name\\s" $pending]} {
-            append state ", pending"
+            set state [expr {$state eq "met" ? "within the limit here, pending" : "$state, pending"}]
         }
         if {[dict get $row stretch] eq "true"} {
             append state " (stretch)"
@@ -182,6 +182,7 @@ set model_rows {
     read_settled_ua "Read-stack current, a 1 at VDDA" uA
     rbl_cap_ff "Read bitline capacitance" fF
     rbl_droop_na "Leakage on the bitline of a 0, 15 ones beside it" nA
+    rwl_step_mv "Step of the bitline of a 0 as its wordline opens" mV
     latch_set_mv "Latch band, VREF - RBL for a 1" mV
     latch_reset_mv "Latch band, RBL - VREF for a 0" mV
     latch_floor_v "Latch input floor" V

@@ -169,7 +169,7 @@ set y_high 100
 set y_log 1
 set items [frame "Array standby current (model, from block runs of the trim sweep)" "Temperature (C), 1.78 V at 0 and 105 C, 1.7 V at 25 C" \
     "Array standby current (nA)" {0 0 25 25 50 50 75 75 105 105} {0.001 0.001 0.01 0.01 0.1 0.1 1 1 10 10 100 100}]
-set row_y 60
+set row_y [expr {$height - $bottom - 90}]
 foreach corner $corners {
     set points {}
     foreach cells $sweep_rows {
@@ -190,7 +190,7 @@ foreach corner $corners {
     for {set index 1} {$index < [llength $points]} {incr index} {
         lappend items [segment {*}[lindex $points [expr {$index - 1}]] {*}[lindex $points $index] $colour]
     }
-    lappend items [label 90 $row_y $corner $colour]
+    lappend items [label [expr {$width - $right - 60}] $row_y $corner $colour]
     incr row_y 15
 }
 set values [contents [file join $run spec values.csv]]
@@ -198,7 +198,7 @@ if {![regexp -line {^array_standby,ff,([-0-9.eE+]+),nA} $values -> measured]} {
     fail "no array_standby at ff in the run"
 }
 lappend items [bar [expr {[x_pixel 105] - 6}] [expr {[y_pixel $measured] - 6}] [expr {[x_pixel 105] + 6}] [expr {[y_pixel $measured] + 6}] #000000]
-lappend items [label [expr {[x_pixel 105] - 12}] [expr {[y_pixel $measured] + 22}] "ff, extracted array: [format %.2f $measured] nA" #c0392b end]
+lappend items [label [expr {$width - $right - 70}] [expr {$height - $bottom - 110}] "square: ff, extracted array, [format %.2f $measured] nA" #000000 end]
 lappend items [segment $x_low 20 $x_high 20 #888888 1]
 lappend items [label [expr {[x_pixel $x_low] + 8}] [expr {[y_pixel 20] - 6}] "limit 20 nA (ff, 1.78 V, 105 C)" #888888]
 save standby_temperature $items
@@ -239,7 +239,7 @@ foreach corner $corners {
     }
     set level [expr {$level - 1}]
 }
-lappend items [label [expr {[x_pixel $x_low] + 4}] [expr {$height - $bottom + 36}] "thick: transistor trim with its code (white); thin: the model's window" #444444]
+lappend items [label [expr {[x_pixel $x_low] + 8}] [expr {$top + 16}] "thick: transistor trim with its code (white); thin: the model's window" #444444]
 save trim_window $items
 
 # read access at each corner: one transistor read of the critical column and the model
@@ -274,8 +274,8 @@ if {[regexp -line {^read_access,ss,([-0-9.eE+]+),ns} $values -> extracted]} {
     lappend items [label [expr {[x_pixel 2] + 10}] [expr {[y_pixel $extracted] - 8}] "ss, extracted array: [format %.2f $extracted] ns"]
 }
 lappend items [segment $x_low 5 $x_high 5 #888888 1]
-lappend items [label [expr {[x_pixel $x_low] + 8}] [expr {[y_pixel 5] - 6}] "limit 5 ns (ss, 1.62 V, 0 C, extracted)" #888888]
-lappend items [label [expr {[x_pixel $x_low] + 8}] [expr {$top + 40}] "coloured: transistor read of the critical column; grey: model" #444444]
+lappend items [label [expr {[x_pixel $x_high] - 8}] [expr {[y_pixel 5] - 6}] "limit 5 ns (ss, 1.62 V, 0 C, extracted)" #888888 end]
+lappend items [label [expr {[x_pixel $x_low] + 8}] [expr {$top + 16}] "coloured: transistor read of the critical column; grey: model" #444444]
 save read_access $items
 
 # hold margin of 200 mismatch samples at 0 and 105 C, as histograms
@@ -290,12 +290,12 @@ foreach temp {0 105} {
 }
 set bin 25
 set x_low 250
-set x_high 950
+set x_high 1025
 set y_low 0
 set y_high 60
 set y_log 0
 set items [frame "Hold noise margin, 200 mismatch samples, 1.62 V, typical" "Hold noise margin (mV), bins of $bin mV" "Samples" \
-    {300 300 400 400 500 500 600 600 700 700 800 800 900 900} {0 0 20 20 40 40 60 60}]
+    {300 300 400 400 500 500 600 600 700 700 800 800 900 900 1000 1000} {0 0 20 20 40 40 60 60}]
 foreach temp {0 105} shift {-6 6} colour {#1f5fbf #c0392b} {
     set counts {}
     foreach value [dict get $margins $temp] {
@@ -307,7 +307,7 @@ foreach temp {0 105} shift {-6 6} colour {#1f5fbf #c0392b} {
         lappend items [bar [expr {$pixel - 5}] [y_pixel 0] [expr {$pixel + 5}] [y_pixel $count] $colour]
     }
     set worst [tcl::mathfunc::min {*}[dict get $margins $temp]]
-    lappend items [label [expr {[x_pixel $x_high] - 10}] [expr {$top + ($temp ? 40 : 22)}] "$temp C, worst [format %.1f $worst] mV" $colour end]
+    lappend items [label [expr {[x_pixel $x_low] + 70}] [expr {$top + ($temp ? 60 : 42)}] "$temp C, worst [format %.1f $worst] mV" $colour]
 }
 lappend items [segment 300 $y_low 300 $y_high #888888 1]
 lappend items [label [expr {[x_pixel 300] + 4}] [expr {[y_pixel $y_high] + 14}] "limit 300 mV" #888888]

@@ -36,29 +36,37 @@ pfet_01v8 only.
 ## Results
 
 The table gives each row as measured by the sign-off run of CI (`bash .ci/run` on a clean clone of commit
-f585067, 2026-12-25, signoff 1.6c, reports in `build/signoff/puca/` and `build/signoff/puca_array/`), worst
+97c56d4, 2026-12-25, signoff 1.6c, reports in `build/signoff/puca/` and `build/signoff/puca_array/`), worst
 over the corners and samples of the row. The whole-macro benches (function, standby, supply current, read
 access, unselected wordlines, oxide of the whole macro) simulate the drawn array as extracted, with the
-periphery as schematics; every other figure comes from the schematic. No figure comes from a model yet.
+periphery as schematics; the model row compares the real-number model with a transistor read of the
+critical column on the schematic cell; every other circuit figure comes from the schematic. Every figure
+at every corner is in the electrical table of `doc/datasheet.md`.
 
 | Row | Limit | Figure, worst case | Where | Source | State |
 |---|---|---|---|---|---|
 | function_typical | 0 bits | 0 bits | tt | extracted array | met |
 | function | 0 bits | 0 bits | every corner | extracted array | met |
-| array_standby | at most 20 nA | 10.87 nA | ff, 1.78 V, 105 C | extracted array | met |
+| array_standby | at most 20 nA | 10.87 nA (model: 10.76 nA) | ff, 1.78 V, 105 C | extracted array; model | met |
 | supply_current | at most 100 uA | 38.2 uA | tt, 1.7 V, 25 C | extracted array | met |
 | read_access | at most 5 ns | 3.43 ns | ss, 1.62 V, 0 C | extracted array | met |
-| read_access_extracted | at most 5 ns | 3.43 ns | ss, 1.62 V, 0 C | extracted array | pending (tool: judged only once the periphery is drawn) |
+| read_access_extracted | at most 5 ns | 3.42 ns | ss, 1.62 V, 0 C | extracted array | pending (tool: judged only once the periphery is drawn) |
+| model_access | at most 15 % | 2.64 % (model 3.49 ns, transistors 3.58 ns) | ss | model against schematic | met |
 | trim_window | at least 6 codes | 16 codes | sf, 25 C, 1.7 V | schematic | met |
 | post_trim_ends | 0 bits | 0 bits | every corner | schematic | met |
 | post_trim_mismatch | 0 bits | 0 bits | tt, 200 samples | schematic | met |
 | hold_margin | at least 300 mV | 429.7 mV | tt, 1.62 V, 0 C, sample 137 | schematic | met |
 | write_margin | at least 400 mV | 671.8 mV | ss, 1.62 V, 105 C | schematic | met |
+| controller_bench | 0 checks | 0 | Icarus, 8 cases | RTL around the model | met |
+| controller_reset | 0 bits | 0 | Icarus | RTL around the model | met |
+| controller_setup | at least 0 ns | 74.37 ns | slow corner, 5 % derate | routed layout | met |
+| controller_hold | at least 0 ns | 0.175 ns | fast corner, 5 % derate | routed layout | met |
+| controller_routing | 0 violations | 0 | | routed layout | met |
 | retention_1v2 (stretch) | 0 bits | 0 bits | tt | schematic | met |
-| standby_typical (stretch) | at most 1 nA | not measured | tt | extracted array | the run passed its 20-minute limit |
+| standby_typical (stretch) | at most 1 nA | not measured (model: 0.089 nA) | tt | extracted array; model | the run passed its 20-minute limit |
 | stored_one, stored_zero (project) | at least 0.9, at most 0.1 VDDA | 0.926, 0.065 VDDA | sf, 25 C, 1.78 V | schematic | met |
 | cell_kept_hot, cell_kept_cold (project) | 0 cells | 0 | every corner | schematic | met |
-| standby_cells_kept, standby_settled (project) | 0 cells; 1 % | 0; 0.014 % at ff, not measured at tt | ff; tt | extracted array | pending at tt |
+| standby_cells_kept, standby_settled (project) | 0 cells; 1 % | 0; met at ff, not measured at tt | ff; tt | extracted array | pending at tt |
 | write_disturb (project) | 0 cells | 0 | every corner | schematic | met |
 | trim_margin (project) | at least 1 code | 4.49 codes | fs | schematic | met |
 | trim_holes, trim_code_nominal (project) | 0 codes; code 22 | 0; 22 | every corner; tt | schematic | met |
@@ -69,16 +77,30 @@ periphery as schematics; every other figure comes from the schematic. No figure 
 | oxide_peak, oxide_peak_macro (project) | at most 1.98 V | 2.039 V | ff | schematic; extracted array | missed, pending |
 | code_settle (project) | at most 2000 ns | 326 ns | ss | schematic | met |
 
+Read access of the model against one transistor read of the critical column, by the definition of
+read_access, at each corner (model bench of the same run):
+
+| Corner | Transistors (ns) | Model (ns) | Error | Model standby (nA) |
+|---|---|---|---|---|
+| tt | 3.921 | 3.858 | 1.61 % | 0.089 |
+| ss | 3.585 | 3.490 | 2.64 % | 0.008 |
+| ff | 4.178 | 4.135 | 1.03 % | 10.76 |
+| fs | 4.154 | 4.067 | 2.10 % | 0.048 |
+| sf | 3.633 | 3.571 | 1.70 % | 10.69 |
+
 The drawn array (`signoff/puca_array.toml`) has no DRC error in the PDK's KLayout deck or in Magic's full
 rules, its LVS matches the schematic (3,072 devices, 82 ports), and it covers 24,211 um2 (cells of 10.2 by
-9.2 um). The planted layout fault (the WBL and WBLB labels exchanged) was caught by LVS, and the planted
-bitcell fault by write_margin.
+9.2 um). All four planted faults were caught: the bitcell fault (a write wordline label naming the read
+wordline) by write_margin, the reference fault (the three string units above the top tap left out, which
+moves the model's VREF of every code) by trim_code_nominal, the layout fault (the WBL and WBLB labels
+exchanged) by LVS, and the controller fault (the trim midpoint rounded up) by controller_bench.
 
-Both configurations ended SIGNOFF OPEN: every item that failed is in `signoff/pending`. CI took 79.6
-minutes of wall time with four runs at once, 255.4 CPU-minutes of ngspice (249.9 for `puca.toml`, 5.5 for
+Both configurations ended SIGNOFF OPEN: every item that failed is in `signoff/pending`. CI took 91.7
+minutes of wall time with four runs at once, 281.9 CPU-minutes of ngspice (277.0 for `puca.toml`, 4.9 for
 `puca_array.toml`; the standby run at tt that passed its limit is not counted) against a budget of 150,
 and held at most 15.7 GB in ngspice runs at once against 12 GB; the budget is in the pending list. The
-commits after f585067 change only documents.
+model bench took 4.8 CPU-minutes over its five corners, the controller bench 3 s and the flow 148 s of
+wall time. The commits after 97c56d4 change only documents and the reasons in the pending list.
 
 ## Use
 
@@ -89,7 +111,7 @@ commits after f585067 change only documents.
 | `make extract` | extracts the drawn array with Magic through `signoff extract` and writes the netlist that the benches simulate (`scripts/reduce_extraction.tcl`) to `build/extracted/` |
 | `make plots` | draws `doc/puca_tile.png` and `doc/puca_array.png` from the GDS with KLayout (`PYTHON_EXE` names a Python with the klayout module) |
 | `make figures` | after `make check`, writes the electrical tables of `doc/datasheet.md` (`scripts/electrical_table.tcl`) and draws the datasheet's curves (`scripts/plots.tcl`, with ImageMagick) from the sign-off runs in `build/signoff/` and the trim-sweep record |
-| `make trim-sweep` | runs the model bench at every corner at 25 C and 1.7 V and at the supply and temperature ends, then the trim controller around each model, and records the windows in `doc/trim_sweep.md` (about 25 model runs, 35 minutes on four cores) |
+| `make trim-sweep` | runs the model bench at every corner at 25 C and 1.7 V and at the supply and temperature ends, then the trim controller around each model, and records the windows in `doc/trim_sweep.md` (25 model runs, about 12 minutes with JOBS=3) |
 | `make check` | runs `signoff run` on every configuration in `signoff/`: `puca.toml` (kind models, every row of the macro) and `puca_array.toml` (kind analog: DRC, LVS and extraction of the drawn array, read access on it) |
 | `make test` | runs the project's own tests (the trim window and margin computation, the CI time summary, the reduction of the extracted array, the model's read bench) |
 

@@ -5,8 +5,9 @@ power-management chip while the rest of the chip sleeps. Its array is built from
 ultra-low-leakage cell of De Vos, Bol and Flandre ("12-transistor ultra-low-leakage SRAM cell",
 Section 2), in which the off devices of each inverter see a negative gate-source voltage of about half
 the supply. Every wordline rests at VNEG, 0.2 V below VSS, so the write and read ports are held further
-off. The array leaks about 10.8 nA at 1.78 V and 105 C at the fast corner, and the macro reads a word
-in about 3.4 to 4.2 ns from its read wordline. It uses nfet_01v8 and pfet_01v8 devices only, from 1.62
+off. The array leaks 10.87 nA at 1.78 V and 105 C at the fast corner, and the macro reads a word in
+3.4 to 4.2 ns from its read wordline over the five corners (electrical table below, CI run of commit
+97c56d4). It uses nfet_01v8 and pfet_01v8 devices only, from 1.62
 to 1.78 V and 0 to 105 C.
 
 A read compares each read bitline with a shared reference VREF, set by a 5-bit code (CODE). The code
@@ -137,8 +138,8 @@ standby figures depend on them.
 | Rising edge of a write to SLEEP rising | tSW | 20 | ns | SLEEP 30 ns after the edge keeps every bit (periphery bench) |
 | Read access, far read wordline at VDD/2 to Q at VDD/2 | tACC | at most 5 | ns | specification, slow corner, 1.62 V, 0 C, extracted array |
 
-Every value above except tACC is one constant in `benches/include/timing.spice`, which every bench and
-the model use.
+Every value above except tH and tACC is one constant in `benches/include/timing.spice`, which every
+bench and the model use.
 
 ## Trim procedure
 
@@ -158,7 +159,7 @@ normal operation.
    and asserts `done`.
 6. The chip checks `empty` and `hole_count`, then fuses `trim_code`.
 
-One trim takes 2,485 cycles, 248.5 us at 10 MHz.
+One trim takes about 2,500 cycles, 250 us at 10 MHz.
 
 | Port | Direction | Width | After reset | Description |
 |---|---|---|---|---|
@@ -205,6 +206,72 @@ rows use code 22, the trim code of the typical corner, at every corner. A row ma
 in `signoff/pending` with its reason.
 
 <!-- begin electrical table -->
+<!-- written by scripts/electrical_table.tcl from the sign-off runs of the CI run of commit 97c56d4 (bash .ci/run on a clean clone, 2026-12-25); do not edit -->
+| Row | Limit | tt | ss | ff | fs | sf | Unit | Source | Code | State |
+|---|---|---|---|---|---|---|---|---|---|---|
+| array_standby: Array standby current, fast corner, 1.78 V, 105 C | at most 20 | - | - | 10.87 | - | - | nA | extracted array | - | met |
+| trim_window: Pre-trim pass window of the critical column, 25 C, 1.7 V | at least 6 | 18 | 18 | 19 | 17 | 16 | codes | schematic | pre-trim | met |
+| post_trim_ends: Post-trim read-back with the code found at 25 C and 1.7 V, at 1.62 and 1.78 V, 0 and 105 C | at most 0 | 0 | 0 | 0 | 0 | 0 | bits | schematic | post-trim | met |
+| post_trim_mismatch: Post-trim read-back of the critical column at the nominal code, 200 mismatch samples, typical | at most 0 | 0 (worst of 200) | - | - | - | - | bits | schematic | nominal | met |
+| read_access: Read access, read-wordline rise to latched output, slow corner, 1.62 V, 0 C, extracted column | at most 5 | - | 3.433 | - | - | - | ns | extracted array | nominal | met |
+| hold_margin: Hold noise margin, worst of 200 mismatch samples, 1.62 V, 0 and 105 C, schematic | at least 300 | 429.7 (worst of 400) | - | - | - | - | mV | schematic | - | met |
+| write_margin: Write margin, VDD minus the write-wordline voltage at which the cell flips, 1.62 V, schematic | at least 400 | 838.9 (worst of 2) | 671.8 (worst of 2) | 867.3 (worst of 2) | 792.7 (worst of 2) | 892.2 (worst of 2) | mV | schematic | - | met |
+| supply_current: Supply current, alternating reads and writes at 10 MHz, reference string included, typical, 1.7 V, 25 C | at most 100 | 38.23 | - | - | - | - | uA | extracted array | nominal | met |
+| function_typical: Whole macro writes and reads a checkerboard and its inverse, typical | at most 0 | 0 | - | - | - | - | bits | extracted array | nominal | met |
+| function: Whole macro writes and reads a checkerboard and its inverse, every corner | at most 0 | 0 | 0 | 0 | 0 | 0 | bits | extracted array | nominal | met |
+| model_access: Model read access time against the transistors, absolute error | at most 15 | 1.609 | 2.64 | 1.028 | 2.095 | 1.704 | % | model and schematic | nominal | met |
+| controller_bench: Trim-search controller around the model in Icarus, failed checks | at most 0 | 0 | - | - | - | - | checks | RTL in Icarus | - | met |
+| controller_reset: Controller outputs after reset in Icarus, unknown bits | at most 0 | 0 | - | - | - | - | bits | RTL in Icarus | - | met |
+| controller_setup: Controller setup slack, worst of slow and fast corners with 5% derate | at least 0 | 74.37 | - | - | - | - | ns | routed layout | - | met |
+| controller_hold: Controller hold slack, worst of slow and fast corners with 5% derate | at least 0 | 0.175 | - | - | - | - | ns | routed layout | - | met |
+| controller_routing: Controller routed with no violation | at most 0 | 0 | - | - | - | - | violations | routed layout | - | met |
+| standby_typical: Array standby current at typical, 1.7 V, 25 C | at most 1 | - | - | - | - | - | nA | extracted array | - | not measured (stretch) |
+| retention_1v2: Retention of both patterns with VDD held at 1.2 V, read back at 1.7 V, typical, 25 C | at most 0 | 0 | - | - | - | - | bits | schematic | nominal | met (stretch) |
+| stored_one: Stored 1 of a written bitcell in sleep bias, as a share of VDDA | at least 0.9 | 0.9836 (worst of 4) | 0.9878 (worst of 4) | 0.977 (worst of 4) | 0.9901 (worst of 4) | 0.9259 (worst of 4) | VDDA | schematic | - | met |
+| stored_zero: Stored 0 of a written bitcell in sleep bias, as a share of VDDA | at most 0.1 | 0.006142 (worst of 4) | 0.04213 (worst of 4) | 0.001013 (worst of 4) | 0.0004405 (worst of 4) | 0.06472 (worst of 4) | VDDA | schematic | - | met |
+| stored_levels_settled: Stored levels settled: largest change between 5e3 s and 1e4 s, or excursion outside the rails over that half | at most 5 | 0.02457 (worst of 4) | 0.001899 (worst of 4) | 0.02333 (worst of 4) | 0.01115 (worst of 4) | 0.1227 (worst of 4) | mV | schematic | - | met |
+| stored_levels_gmin: Stored levels moved by gmin 1e-19 against 1e-18 | at most 5 | 0.08 (worst of 4) | 0.06 (worst of 4) | 0.07 (worst of 4) | 0.05 (worst of 4) | 0.24 (worst of 4) | mV | schematic | - | met |
+| cell_kept_hot: Both written states of one bitcell kept through 1e4 s of sleep bias, 1.78 V, 105 C | at most 0 | 0 | 0 | 0 | 0 | 0 | cells | schematic | - | met |
+| cell_kept_cold: Both written states of one bitcell kept through 1e4 s of sleep bias, 1.62 V, 0 C | at most 0 | 0 | 0 | 0 | 0 | 0 | cells | schematic | - | met |
+| write_disturb: A stored 0 under a write bitline held at VDD keeps its state | at most 0 | 0 | 0 | 0 | 0 | 0 | cells | schematic | - | met |
+| unselected_wordlines: Highest unselected wordline after any rising edge, whole macro | at most 0 | -177.4 | -182.6 | -173 | -179.9 | -179.6 | mV | extracted array | nominal | met |
+| late_inputs_and_sleep: Two rows with their periphery: inputs change 1 ns after each rising edge and SLEEP cuts a write 30 ns after its edge; bits kept | at most 0 | 0 | 0 | 0 | 0 | 0 | bits | schematic | nominal | met |
+| late_inputs_and_sleep_cells: Cells of the two rows hold the data written, through the same sequence | at most 0 | 0 | 0 | 0 | 0 | 0 | bits | schematic | nominal | met |
+| oxide_peak: Highest saved net over the lowest at any instant, control, decoder, drivers and two rows; bounds every gate and junction | at most 1.98 | 1.979 | 1.919 | 2.039 | 1.918 | 1.884 | V | schematic | nominal | missed, pending |
+| code_settle: Full-range step of CODE to VREF within half a step, no longer than the code-to-access time t_code (2 us) | at most 2000 | 238.3 | 326.3 | 182.7 | 261.3 | 255.8 | ns | schematic | nominal | met |
+| trim_holes: Failing codes between the first and last passing codes of the trim, 25 C, 1.7 V | at most 0 | 0 | 0 | 0 | 0 | 0 | codes | schematic | pre-trim | met |
+| trim_code_nominal: Trim code found at typical, less the nominal code of the timing include | exactly 0 | 0 | - | - | - | - | codes | schematic | pre-trim | met |
+| trim_margin: VREF at the trim code against the bitlines of the weakest 1 and the weakest 0 at the strobe, worst end read-back, bounding backgrounds | at least 1 | 11.04 | 9.38 | 11.13 | 4.49 | 13.16 | codes | schematic | post-trim | met |
+| retention_long: Column written with alternating rows, 1e4 s in sleep bias at 1.78 V, 105 C and at 1.62 V, 0 C, read after the wake at the trim code | at most 0 | 0 | 0 | 0 | 0 | 0 | bits | schematic | post-trim | met |
+| standby_settled: Array standby current at the last point against the point at half the 1e4 s transient | at most 1 | - | - | - | - | - | % | extracted array | - | not measured, pending |
+| standby_cells_kept: Cells of the standby array that lost their state or left the rails after 1e4 s of sleep | at most 0 | - | - | - | - | - | cells | extracted array | - | not measured, pending |
+| oxide_peak_macro: Highest saved net over the lowest at any instant, whole macro; bounds every gate and junction | at most 1.98 | 1.979 | 1.909 | 2.039 | 1.918 | 1.884 | V | extracted array | nominal | missed, pending |
+| retention_settled: Critical column after 1e4 s of sleep bias, hot and cold: largest change of a storage node from 5e3 to 1e4 s or excursion outside the rails | at most 5 | 0.44 | 0.21 | 0.88 | 0.08 | 0.21 | mV | schematic | post-trim | met |
+| retention_1v2_settled: Critical column after 1e4 s with the supplies at 1.2 V: largest change of a storage node from 5e3 to 1e4 s or excursion outside the rails | at most 5 | 0.01 | - | - | - | - | mV | schematic | nominal | met |
+| read_access_extracted: Read access, read-wordline rise to latched output, slow corner, 1.62 V, 0 C, extracted critical column of the drawn array | at most 5 | - | 3.419 | - | - | - | ns | extracted array | nominal | within the limit here, pending |
+
+| Model figure | tt | ss | ff | fs | sf | Unit |
+|---|---|---|---|---|---|---|
+| Read access, one transistor read of the critical column | 3.921 | 3.585 | 4.178 | 4.154 | 3.633 | ns |
+| Read access of the model | 3.858 | 3.49 | 4.135 | 4.067 | 3.571 | ns |
+| Model against transistors | 1.609 | 2.64 | 1.028 | 2.095 | 1.704 | % |
+| Array standby current of the model (256 cells) | 0.0893 | 0.0078 | 10.76 | 0.0479 | 10.69 | nA |
+| CLK to far read wordline at VDD/2 | 1.701 | 2.272 | 1.331 | 1.57 | 2.021 | ns |
+| Write wordline to the cell flipped | 6.895 | 7.798 | 6.686 | 10.78 | 6.861 | ns |
+| Read-stack current, a freshly written 1 | 106.5 | 28.67 | 262.3 | 15.68 | 154.3 | uA |
+| Read-stack current, a 1 at VDDA | 323.9 | 252.4 | 378.1 | 267.2 | 283.7 | uA |
+| Read bitline capacitance | 42.66 | 43.17 | 42.33 | 43.47 | 42.2 | fF |
+| Leakage on the bitline of a 0, 15 ones beside it | 4.768 | 5.459 | 4.479 | 5.115 | 5.47 | nA |
+| Step of the bitline of a 0 as its wordline opens | 39.87 | 37.1 | 42.77 | 38.55 | 35.18 | mV |
+| Latch band, VREF - RBL for a 1 | 29.99 | 21.13 | 40.25 | 20.03 | 34.02 | mV |
+| Latch band, RBL - VREF for a 0 | 31.75 | 22.23 | 43.25 | 21.06 | 36.37 | mV |
+| Latch input floor | 0.6334 | 0.6906 | 0.5449 | 0.7055 | 0.5321 | V |
+| Latch delay at 1 V of overdrive | 0.5402 | 0.7233 | 0.4533 | 0.6057 | 0.5703 | ns |
+| Latch delay per e-fold of overdrive | 0.0245 | 0.0415 | 0.0169 | 0.0323 | 0.0259 | ns |
+| VREF time constant after a CODE step | 75.95 | 123.6 | 46.36 | 81.6 | 79 | ns |
+| VREF time constant after wake | 77.42 | 118.9 | 51.08 | 91 | 79.38 | ns |
+| Reference string current | 14.24 | 12.19 | 16.57 | 13.71 | 13 | uA |
+| Cell leakage in sleep bias | 0.3489 | 0.0303 | 42.02 | 0.1871 | 41.78 | pA |
 <!-- end electrical table -->
 
 The second table is printed by the model bench at each corner: the block figures that it simulates and

@@ -703,7 +703,7 @@ Magic's capacitance (it holds 9.56 pF of 6.33 pF, each coupling capacitor being 
 ### The latch keeps its output inside a band
 The first latch deck of the model bench stepped RBL around VREF by 400 mV down to 5 mV, alternating the
 sign so that Q would change on every strobe. At tt it found no decision at 20 mV (`signoff sim
-signoff/puca.toml model --corner tt`, this session's first run): from Q = 0 the latch took VREF - RBL
+signoff/puca.toml model --corner tt`, first form of the bench): from Q = 0 the latch took VREF - RBL
 above 29.9 mV for a 1, and from Q = 1 RBL - VREF above 31.8 mV for a 0. Between the two the StrongARM
 does not resolve within the strobe and the set-reset output latch keeps its value. With RBL at VSS and Q
 at 0 it also gave no 1 with VREF below 0.663 V, where the VREF input carries too little current. The
@@ -730,18 +730,18 @@ VREF at VDD in sleep and lets it fall to the code's level after wake.
 Around the model of tt the trim controller finds the window 11 to 31 and code 21, where the transistor
 trim at tt found 14 to 31 and code 22. Read by hand at codes 11, 13 and 15, the column deck of the model
 bench read a fresh 1 wrong at 11 and 13 and right at 15, while the isolated latch with the reference and
-its kickback, RBL at VSS and a strobe of 6 ns read a 1 at code 11. Neither a resistive RBL nor a
-bitline falling from VDD just before the strobe changed that. The column benches hold the strobe for
-1.5 ns only (read_high in `scripts/column.tcl`), and near the floor the latch needs longer. The macro
-holds it for half the clock period, so the model, whose latch was measured with a 6 ns strobe, follows
-the macro here and the transistor trim is the more pessimistic. At sf, 1.62 V and 105 C the floor
-bisection of the model bench gave 0.566 V with its 6 ns strobe and 0.673 V with a strobe of 1.5 ns
-(the same deck edited by hand). Over the five corners at 25 C and 1.7 V the model's window starts 2 to
-3 codes below the transistor trim's (first codes 14, 14, 13, 15 and 13 at tt, ss, ff, fs and sf in the sign-off run of
-f585067, against 11, 12, 11, 12 and 10 in the trim sweep). Both end at code 31 except at sf, where the transistor trim ends at
-28: there a 0 read as 1 at code 29 with RBL at 1.666 V against VREF at 1.478 V, which the model's
-latch, measured with a 6 ns strobe and RBL held by a source, never does. Neither difference at sf was
-traced further.
+its kickback, RBL at VSS and a strobe of 6 ns read a 1 at code 11. Neither a resistive RBL nor a bitline
+falling from VDD just before the strobe changed that. The column benches hold the strobe for 1.5 ns only
+(read_high in `scripts/column.tcl`), and near the floor the latch needs longer. The macro holds it for
+half the clock period, so the model, whose latch was measured with a 6 ns strobe, follows the macro here
+and the transistor trim is the more pessimistic. At sf, 1.62 V and 105 C the floor bisection of the
+model bench gave 0.566 V with its 6 ns strobe and 0.673 V with a strobe of 1.5 ns (the same deck edited
+by hand). Over the five corners at 25 C and 1.7 V the model's window starts 2 to 3 codes below the
+transistor trim's (first codes 14, 14, 13, 15 and 13 at tt, ss, ff, fs and sf in the sign-off run of
+f585067, against 11, 12, 11, 12 and 10 in the trim sweep). Both end at code 31 except at sf, where the
+transistor trim ends at 28: there a 0 read as 1 at code 29 with RBL at 1.666 V against VREF at 1.478 V,
+which the model's latch, measured with a 6 ns strobe and RBL held by a source, never does. Neither
+difference at sf was traced further.
 
 ### A circuit fault that the model sees
 The fault proposed for the model, one finger of the read-stack device left out, was tried on paper
@@ -888,3 +888,35 @@ The write margin and its fault dropped from 1404 and 1569 CPU-seconds to 233 and
 transient, which only reads the supply and rail levels, ran to 1e4 s and now runs 2 ns, which accounts
 for at most a tenth of that; the rest of the drop was not analysed. The budget stays unmet and is in the
 pending list.
+
+### CPU time and memory with the model and the controller
+`bash .ci/run` on a clean clone of commit 97c56d4 took 91.7 minutes of wall time with four runs at once,
+281.9 CPU-minutes of ngspice (277.0 for `puca.toml`, 4.9 for `puca_array.toml`) and at most 15.7 GB in
+ngspice runs at once. The standby run at tt, stopped at its 20-minute limit, is again not counted. By
+bench, summed over corners, samples and faults:
+
+| Bench | Runs | CPU (s) | Peak memory of one run (MB) |
+|---|---|---|---|
+| macro (extracted array) | 5 | 5965 | 4021 |
+| column_mismatch | 200 | 4200 | 519 |
+| trim | 55 | 2733 | 543 |
+| periphery | 5 | 745 | 1384 |
+| hold_margin | 400 | 431 | 36 |
+| fault on trim_code_nominal (reference) | 11 | 391 | 542 |
+| standby at ff (extracted array) | 1 | 372 | 3175 |
+| read_access (extracted array) | 1 | 312 | 2826 |
+| fault on write_margin | 10 | 310 | 59 |
+| read_access in puca_array.toml (extracted array) | 1 | 292 | 2825 |
+| model | 55 | 289 | 540 |
+| active_current (extracted array) | 1 | 287 | 3914 |
+| write_margin | 10 | 281 | 59 |
+| column_read | 5 | 200 | 837 |
+| stored_levels | 25 | 76 | 57 |
+| retention (1.2 V) | 3 | 24 | 542 |
+| write_disturb | 5 | 4 | 42 |
+
+The model bench and the fault on the reference added 11.3 CPU-minutes; the controller bench (3 s),
+its fault (4 s) and the flow (148 s) run no ngspice and are printed by wall time only. The mismatch run
+and the trim took 7 and 6 CPU-minutes more than in the run of f585067 with the same decks, which puts
+the spread between two runs of this machine at about 10 %. The budget stays unmet and is in the pending
+list.
