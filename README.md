@@ -100,7 +100,8 @@ minutes of wall time with four runs at once, 281.9 CPU-minutes of ngspice (277.0
 `puca_array.toml`; the standby run at tt that passed its limit is not counted) against a budget of 150,
 and held at most 15.7 GB in ngspice runs at once against 12 GB; the budget is in the pending list. The
 model bench took 4.8 CPU-minutes over its five corners, the controller bench 3 s and the flow 148 s of
-wall time. The commits after 97c56d4 change only documents and the reasons in the pending list.
+wall time. The commits after 97c56d4 change only documents, the reasons in the pending list, and the two
+scripts that write the datasheet's tables and curves, which CI does not run.
 
 ## Use
 
