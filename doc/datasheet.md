@@ -181,6 +181,14 @@ One trim takes about 2,500 cycles, 250 us at 10 MHz.
 
 The parameters CODE_WAIT (20 cycles) and WAKE_WAIT (10 cycles) hold tCODE and tWAKE at 100 ns a cycle.
 
+```
+ IDLE --start--> WAKE --wait--> WRITE --word 15--> SETTLE --wait--> READ --word 15--> DRAIN
+  ^                               ^                  ^                                  |
+  |                               |                  +------------ next code -----------+
+  |                               +---------------- code 31, zeros pass ----------------+
+  +---------------------------------------------- code 31, ones pass -------------------+
+```
+
 | State | Outputs | Next state |
 |---|---|---|
 | IDLE | SLEEP 1, CE 0, results held | WAKE on `start`, with SLEEP 0, CODE 0, results cleared and busy set |
