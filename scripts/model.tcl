@@ -264,26 +264,27 @@ set tau_code [value $text tau_code_ns]
 # a 1 needs VREF above floor + v_set. Each bound is bisected with one strobe a run.
 set vref_nom [expr {[lindex $fractions $code_nom] * $vdd}]
 
-# the strobe buffer drives the 15 other latches of the macro, one instance standing for them as
-# in the column
-proc strobe_load {} {
-    return "xload vdd 0 vdd vref sae vdd 0 q_other puca_sense m=15"
+# The latch strobed over the given intervals, Q loaded and starting at start. The strobe buffer
+# drives the 15 other latches of the macro, one instance standing for them as in the column.
+proc latch_lines {strobes start} {
+    set lines [list "vsae sae_in 0 [pwl 0 {{vdd}} $strobes]"]
+    lappend lines "xbsae sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2"
+    lappend lines "xsense vdd 0 rbl vref sae vdd 0 q puca_sense"
+    lappend lines "xbq q 0 0 vdd vdd q_load sky130_fd_sc_hd__buf_1"
+    lappend lines "xload vdd 0 vdd vref sae vdd 0 q_other puca_sense m=15"
+    if {$start} {
+        lappend lines ".nodeset v(xsense.qs)={vdd} v(xsense.qr)=0"
+    } else {
+        lappend lines ".nodeset v(xsense.qs)=0 v(xsense.qr)={vdd}"
+    }
+    return $lines
 }
 
 proc bisect {name rbl vref start low high} {
     global half
     set lines [list "vdd vdd 0 {vdd}" ".param x = 0"]
     lappend lines "vrbl rbl 0 {$rbl}" "vref vref 0 {$vref}"
-    lappend lines "vsae sae_in 0 [pwl 0 {{vdd}} [list [list 5e-9 11e-9]]]"
-    lappend lines "xbsae sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2"
-    lappend lines "xsense vdd 0 rbl vref sae vdd 0 q puca_sense"
-    lappend lines "xbq q 0 0 vdd vdd q_load sky130_fd_sc_hd__buf_1"
-    lappend lines [strobe_load]
-    if {$start} {
-        lappend lines ".nodeset v(xsense.qs)={vdd} v(xsense.qr)=0"
-    } else {
-        lappend lines ".nodeset v(xsense.qs)=0 v(xsense.qr)={vdd}"
-    }
+    lappend lines {*}[latch_lines [list [list 5e-9 11e-9]] $start]
     # low keeps the bound on the side where Q stays at start
     set text [block_deck $name "puca sense latch, $name" [join $lines \n] "v(q) v(vdd)" [join [list \
         "let low = $low" "let high = $high" "let step = 0" \
@@ -341,12 +342,7 @@ foreach level $levels {
 set lines [list "vdd vdd 0 {vdd}"]
 lappend lines "vrbl rbl 0 pwl([join $points])"
 lappend lines "vref vref 0 $vref_nom"
-lappend lines "vsae sae_in 0 [pwl 0 {{vdd}} $strobes]"
-lappend lines "xbsae sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2"
-lappend lines "xsense vdd 0 rbl vref sae vdd 0 q puca_sense"
-lappend lines "xbq q 0 0 vdd vdd q_load sky130_fd_sc_hd__buf_1"
-lappend lines [strobe_load]
-lappend lines ".nodeset v(xsense.qs)=0 v(xsense.qr)={vdd}"
+lappend lines {*}[latch_lines $strobes 0]
 set control [list "tran 10p [seconds [expr {$index * $period * 1e-9}]]"]
 set index 0
 foreach level $levels {
