@@ -7,6 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 # models for each device, so four hold 16 GB of the machine's 24 GB (see the design notes)
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+EXTRACTION := $(shell tclsh scripts/common.tcl extraction)
 
 .PHONY: all tools generate netlist layout extract plots figures macro trim-sweep test check clean
 
@@ -51,7 +52,7 @@ layout: tools
 extract: netlist layout
 	signoff extract -D array_extraction= --to build/magic --out build/magic/log signoff/puca_array.toml puca_array
 	@mkdir -p build/extracted
-	tclsh scripts/reduce_extraction.tcl build/magic/puca_array.spice build/extracted/puca_array_sim.spice VSS
+	tclsh scripts/reduce_extraction.tcl build/magic/puca_array.spice $(EXTRACTION) VSS
 
 # the committed pictures of the tile and the array, drawn by KLayout with the PDK's layer colours
 PYTHON_EXE ?= python3

@@ -1,3 +1,4 @@
+source scripts/common.tcl
 file mkdir build/layout
 cd build/layout
 
@@ -8,8 +9,8 @@ foreach name {puca_bitcell puca_tile puca_array} {
 drc off
 snap internal
 
-set cw 10.2
-set ch 9.2
+set cw $pitch_x
+set ch $pitch_y
 set xc [expr {$cw / 2.0}]
 set shift 50.0
 

@@ -1,10 +1,6 @@
-source [file join [file dirname [file normalize [info script]]] trim_window.tcl]
-
-# stdout carries figures only, so every message goes to stderr
-proc fail {message} {
-    puts stderr "[file rootname [file tail $::argv0]]: $message"
-    exit 1
-}
+set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
+source [file join $here trim_window.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -17,36 +13,10 @@ set workdir $env(SIGNOFF_DIR)
 set root [pwd]
 
 # shared timing
-proc read_timing {path} {
-    set scale {f 1e-6 p 1e-3 n 1 u 1e3 m 1e6}
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)([a-z]?)\s*$} $line -> name number unit]} {
-            # times in ns, plain numbers as they are
-            if {$unit eq ""} {
-                dict set values $name $number
-            } else {
-                dict set values $name [expr {$number * [dict get $scale $unit]}]
-            }
-        }
-    }
-    foreach name {tedge tsae twpulse twdata twake code_nom} {
-        if {![dict exists $values $name]} {
-            fail "no .param $name in $path"
-        }
-    }
-    return $values
+set timing [read_timing [file join $root $timing_include]]
+foreach name {tedge tsae twpulse twdata twake code_nom} {
+    set $name [timing $timing $name]
 }
-set timing [read_timing [file join $root benches include timing.spice]]
-set tedge [dict get $timing tedge]
-set tsae [dict get $timing tsae]
-set twpulse [dict get $timing twpulse]
-set twdata [dict get $timing twdata]
-set twake [dict get $timing twake]
-set code_nom [dict get $timing code_nom]
 
 # bench timing in ns
 # the wordline trails the clock by tdec and the write data is held trel past the wordline fall
@@ -58,10 +28,6 @@ set read_low 2.5
 set write_high [expr {$tdec + $twpulse + $trel + 1.0}]
 set write_low 2.0
 set tstart 2.0
-set rows 16
-set codes 32
-# taps of the reference at vdd * (4 + code) / 38
-set step_fraction [expr {1.0 / 38}]
 
 # trim, end and retention conditions
 set trim_temp 25
@@ -78,10 +44,6 @@ set retention_ends {
     {cold 1.62 0 1.62}
 }
 set sleep_time 1e4
-
-proc seconds {value} {
-    return [format %.15g $value]
-}
 
 # intervals in ns from a plan, moved to seconds after offset (s)
 proc in_seconds {intervals {offset 0}} {
@@ -276,7 +238,7 @@ proc retention_reads {} {
 
 # column, read path and bench sources from a dict of intervals
 proc column_netlist {signals {loads 1}} {
-    global rows
+    global rows rwl_load rbl_load
     set lines {}
     lappend lines "vdd vdd 0 {vdd}"
     lappend lines "vneg vneg 0 {vneg}"
@@ -324,7 +286,7 @@ proc column_netlist {signals {loads 1}} {
         lappend lines "vrwl$row rwl${row}_in 0 [pwl {{vdd}} 0 [dict get $signals rwl$row]]"
         lappend lines "xbrwl$row rwl${row}_in 0 0 vdd vdd rwl${row}_b sky130_fd_sc_hd__buf_2"
         lappend lines "xdrv$row vdd 0 vneg rwl${row}_b rwl$row puca_wldrv"
-        lappend lines "crwl$row rwl$row 0 39f"
+        lappend lines "crwl$row rwl$row 0 $rwl_load"
         lappend lines "xgate$row 0 rwl$row 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0"
     }
     lappend lines ""
@@ -333,7 +295,7 @@ proc column_netlist {signals {loads 1}} {
     for {set row 0} {$row < $rows} {incr row} {
         lappend lines "xc$row wwl$row rwl$row wbl wblb rbl vdd 0 puca_bitcell"
     }
-    lappend lines "crbl rbl 0 34f"
+    lappend lines "crbl rbl 0 $rbl_load"
     lappend lines ""
 
     lappend lines "* read path"

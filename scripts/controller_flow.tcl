@@ -1,26 +1,12 @@
 #!/usr/bin/env tclsh
 
-# stdout carries figures only, so every message goes to stderr
-proc fail {message} {
-    puts stderr "controller_flow: $message"
-    exit 1
-}
-
-proc slurp {path} {
-    if {![file isfile $path]} {
-        fail "no $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc tail {path lines} {
     if {![file isfile $path]} {
         return ""
     }
-    return [join [lrange [split [string trimright [slurp $path]] \n] end-[expr {$lines - 1}] end] \n]
+    return [join [lrange [split [string trimright [read_file $path]] \n] end-[expr {$lines - 1}] end] \n]
 }
 
 proc flow_variable {name} {
@@ -101,13 +87,13 @@ foreach name {6_final.odb 6_final.sdc 6_final.spef} {
 }
 
 # detailed-route violations, from the log and the report, which must agree
-set route_log [slurp [file join $logs 5_2_route.log]]
+set route_log [read_file [file join $logs 5_2_route.log]]
 set counts [regexp -all -inline {\[INFO DRT-0199\]\s+Number of violations = (\d+)} $route_log]
 if {![llength $counts]} {
     fail "no violation count in 5_2_route.log"
 }
 set drc [lindex $counts end]
-set drc_listed [regexp -all -line {^violation type: } [slurp [file join $reports 5_route_drc.rpt]]]
+set drc_listed [regexp -all -line {^violation type: } [read_file [file join $reports 5_route_drc.rpt]]]
 if {$drc_listed != $drc} {
     fail "5_2_route.log counts $drc violations, 5_route_drc.rpt lists $drc_listed"
 }
@@ -121,7 +107,7 @@ set antenna [lindex $counts end]
 
 # derate carried into the final SDC
 set final_sdc [file join $results 6_final.sdc]
-set constraints [slurp $final_sdc]
+set constraints [read_file $final_sdc]
 foreach {side factor} {early 0.95 late 1.05} {
     if {![regexp -line "^set_timing_derate -$side (\[0-9.\]+)\\s*\$" $constraints -> value] || $value != $factor} {
         fail "6_final.sdc has no $side derate of $factor"
@@ -181,7 +167,7 @@ if {[catch {exec openroad -no_init -threads 2 -exit $session >& $slack_log} mess
     puts stderr [tail $slack_log 20]
     fail "timing session failed ($message)"
 }
-set text [slurp $slack_log]
+set text [read_file $slack_log]
 set number {([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)}
 set setup {}
 set hold {}

@@ -20,36 +20,13 @@ foreach tool {iverilog vvp timeout} {
     }
 }
 
-proc spice_number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> value unit]} {
-        error "unreadable number $text"
-    }
-    set unit [string tolower $unit]
-    foreach {suffix scale} $scales {
-        if {[string match $suffix* $unit]} {
-            return [expr {$value * $scale}]
-        }
-    }
-    if {$unit ne ""} {
-        error "unknown unit in $text"
-    }
-    return [expr {double($value)}]
-}
-
-# timing include
-set handle [open [file join $root benches include timing.spice]]
-set timing [read $handle]
-close $handle
+source [file join $root scripts common.tcl]
+set timing [read_timing]
 foreach name {tclk tsae tcode twake} {
-    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)" $timing -> value]} {
-        puts stderr "controller_tb: no $name in the timing include"
-        exit 1
-    }
-    set $name [spice_number $value]
+    set $name [timing $timing $name]
 }
-set clock_ns [expr {$tclk * 1e9}]
-set strobe_ns [expr {$tsae * 1e9}]
+set clock_ns $tclk
+set strobe_ns $tsae
 # the small offset keeps a whole number of cycles from rounding up
 set code_wait [expr {int(ceil($tcode / $tclk - 1e-6))}]
 set wake_wait [expr {int(ceil($twake / $tclk - 1e-6))}]

@@ -5,10 +5,7 @@
 # build/signoff: every row of both configurations at every corner, the worst of its conditions
 # and samples there, and the model bench's figures.
 
-proc fail {message} {
-    puts stderr "electrical_table: $message"
-    exit 1
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 if {[llength $argv] != 2} {
     fail "usage: electrical_table.tcl RUN_LABEL DATASHEET"
@@ -16,20 +13,10 @@ if {[llength $argv] != 2} {
 lassign $argv label out
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-proc contents {path} {
-    if {![file exists $path]} {
-        fail "no $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # rows of a configuration and of the files it includes, in their order
 proc rows {path} {
     global root
-    set text [contents [file join $root $path]]
+    set text [read_file [file join $root $path]]
     set found {}
     if {[regexp -line {^include = "(.*)"$} $text -> included]} {
         set found [rows $included]
@@ -82,14 +69,14 @@ set source_names {
 }
 
 set corners {tt ss ff fs sf}
-set pending [contents [file join $root signoff pending]]
+set pending [read_file [file join $root signoff pending]]
 
 set lines {}
 lappend lines "<!-- written by scripts/electrical_table.tcl from the sign-off runs of $label; do not edit -->"
 lappend lines "| Row | Limit | tt | ss | ff | fs | sf | Unit | Source | Code | State |"
 lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
 foreach config {puca puca_array} {
-    set values [contents [file join $root build signoff $config spec values.csv]]
+    set values [read_file [file join $root build signoff $config spec values.csv]]
     set figures {}
     foreach line [lrange [split [string trim $values] \n] 1 end] {
         set cells [split $line ,]
@@ -195,7 +182,7 @@ set model_rows {
 }
 set model_figures {}
 foreach corner $corners {
-    set text [contents [file join $root build signoff puca spec model $corner command.log]]
+    set text [read_file [file join $root build signoff puca spec model $corner command.log]]
     foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
         dict set model_figures $corner $name $value
     }
@@ -214,7 +201,7 @@ foreach {name about unit} $model_rows {
     lappend lines "| $about | [join $cells { | }] | $unit |"
 }
 
-set text [contents $out]
+set text [read_file $out]
 set begin "<!-- begin electrical table -->"
 set end "<!-- end electrical table -->"
 set first [string first $begin $text]

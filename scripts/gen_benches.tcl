@@ -1,8 +1,7 @@
 #!/usr/bin/env tclsh
 # types out the whole-macro testbenches from their access sequences
 
-set rows 16
-set columns 16
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc checkerboard {row} {
     if {$row % 2 == 0} { return 0xAAAA }
@@ -21,8 +20,6 @@ proc pwl_line {name node points} {
     }
     return "$text)"
 }
-
-proc seconds {value} { return [format %.5e $value] }
 
 # a cycle is {kind row word}, kind being idle, write, read or stop (idle with the clock held low)
 proc input_level {cycle field bit} {

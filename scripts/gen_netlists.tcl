@@ -1,8 +1,7 @@
 #!/usr/bin/env tclsh
 # types out the regular SPICE levels of the macro: puca_array, puca_wires and the top cell puca
 
-set rows 16
-set columns 16
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 set out [lindex $argv 0]
 if {$out eq ""} { set out spice }
 
@@ -32,11 +31,8 @@ proc banner {channel cell} {
 
 # The array's own wire capacitance comes from its extraction, which is of capacitance only, so
 # these wires keep the rest: 20 um of metal from the periphery to the array edge as a load at the
-# driver, and the resistance of each line across the drawn array (cell pitch 10.2 um by 9.2 um) in
-# series with it. Lumped ahead of the extracted capacitance, the resistance overstates the delay of
+# driver, and the resistance of each line across the drawn array in series with it. Lumped ahead of the extracted capacitance, the resistance overstates the delay of
 # the distributed line. Metal1 and metal2 at 0.15 fF/um with neighbours and 0.9 ohm/um at minimum width.
-set pitch_x 10.2
-set pitch_y 9.2
 set stub_length 20
 set row_length [expr {16 * $pitch_x}]
 set column_length [expr {16 * $pitch_y}]

@@ -4,15 +4,15 @@
 # transmission gates and the vref decap.
 # Change sizes here and run it again rather than editing the output.
 
-set out [file join [file dirname [info script]] .. xschem puca_ref.sch]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+set out [file join $project_root xschem puca_ref.sch]
 
 # sizes
 set res_w 1
 set res_l 8.5
-set res_bottom 4
-# three units above the top tap keep it 0.08 VDD under a precharged 0, where the latch stops deciding
-set res_top 3
-set taps 32
+set res_bottom $string_bottom
+set res_top $string_top
+set taps $codes
 set levels 5
 set switch_pw 2
 set switch_nw 1

@@ -83,7 +83,7 @@ vneg vneg 0 {vneg}
 vsel sel_in 0 [pwl {{vdd}} 0 [list [list [expr {$open * 1e-9}] [expr {($open + 10) * 1e-9}]]]]
 xbsel sel_in 0 0 vdd vdd sel_b sky130_fd_sc_hd__buf_2
 xdrv vdd 0 vneg sel_b rwl puca_wldrv
-crwl rwl 0 39f
+crwl rwl 0 $rwl_load
 xgate 0 rwl 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0
 xcell vneg rwl 0 0 rbl vdd 0 puca_bitcell
 vrbl rbl 0 {vdd}}]
@@ -164,7 +164,7 @@ lappend lines "xbpre pre_in 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_2"
 lappend lines "vsel sel_in 0 [pwl {{vdd}} 0 [list [list [expr {$open_at * 1e-9}] 1]]]"
 lappend lines "xbsel sel_in 0 0 vdd vdd sel_b sky130_fd_sc_hd__buf_2"
 lappend lines "xdrv vdd 0 vneg sel_b rwl8 puca_wldrv"
-lappend lines "crwl8 rwl8 0 39f"
+lappend lines "crwl8 rwl8 0 $rwl_load"
 lappend lines "xgate 0 rwl8 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0"
 lappend lines "isink rbl 0 pwl(0 0 [seconds [expr {$sink_at * 1e-9}]] 0 [seconds [expr {($sink_at + 0.1) * 1e-9}]] $sink)"
 set ic {}
@@ -174,7 +174,7 @@ for {set row 0} {$row < $rows} {incr row} {
     set one [expr {$row != 8}]
     lappend ic "v(xc$row.q)=[expr {$one ? "{vdd}" : 0}] v(xc$row.qb)=[expr {$one ? 0 : "{vdd}"}]"
 }
-lappend lines "crbl rbl 0 34f"
+lappend lines "crbl rbl 0 $rbl_load"
 lappend lines "xsense vdd 0 rbl vref 0 pre_b 0 q puca_sense"
 lappend lines "vref vref 0 {0.8*vdd}"
 lappend lines ".ic [join $ic]"

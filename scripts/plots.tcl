@@ -4,10 +4,7 @@
 # The datasheet's curves from a sign-off run of signoff/puca.toml (RUN, its build folder) and the
 # trim-sweep record (SWEEP): each is drawn as SVG and turned into PNG by ImageMagick.
 
-proc fail {message} {
-    puts stderr "plots: $message"
-    exit 1
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 if {[llength $argv] != 3} {
     fail "usage: plots.tcl RUN SWEEP OUT"
@@ -22,13 +19,6 @@ foreach path [list [file join $run spec values.csv] $sweep] {
     }
 }
 
-proc contents {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # figures printed by a command bench, from its run log
 proc printed {folder} {
     set path [file join $folder command.log]
@@ -36,7 +26,7 @@ proc printed {folder} {
         fail "no $path"
     }
     set figures {}
-    foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)$} [contents $path]] {
+    foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)$} [read_file $path]] {
         dict set figures $name $value
     }
     return $figures
@@ -151,7 +141,7 @@ proc save {name items} {
 
 # sweep record rows: corner, vdd, temperature and the columns after them
 set sweep_rows {}
-foreach line [split [contents $sweep] \n] {
+foreach line [split [read_file $sweep] \n] {
     set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
     if {[lindex $cells 0] in $corners} {
         lappend sweep_rows $cells
@@ -193,7 +183,7 @@ foreach corner $corners {
     lappend items [label [expr {$width - $right - 60}] $row_y $corner $colour]
     incr row_y 15
 }
-set values [contents [file join $run spec values.csv]]
+set values [read_file [file join $run spec values.csv]]
 if {![regexp -line {^array_standby,ff,([-0-9.eE+]+),nA} $values -> measured]} {
     fail "no array_standby at ff in the run"
 }
@@ -211,10 +201,7 @@ set y_high 6
 set y_log 0
 set items [frame "Pre-trim pass window of the critical column, 25 C, 1.7 V" "Code" "" \
     {0 0 4 4 8 8 12 12 16 16 20 20 24 24 28 28 31 31} {}]
-set timing [contents [file join [file dirname [file dirname [file normalize [info script]]]] benches include timing.spice]]
-if {![regexp -line {^\.param code_nom = (\d+)} $timing -> nominal]} {
-    fail "no code_nom in the timing include"
-}
+set nominal [timing [read_timing] code_nom]
 lappend items [segment $nominal 0 $nominal 6 #888888 1]
 lappend items [label [x_pixel $nominal] [expr {[y_pixel 6] - 4}] "nominal code $nominal" #888888 middle]
 set level 5

@@ -5,10 +5,7 @@
 # capacitance of each net summed into one capacitor. Nets and device sizes are unchanged.
 # Usage: tclsh scripts/reduce_extraction.tcl EXTRACTED.spice OUT.spice GROUND
 
-proc fail {message} {
-    puts stderr "reduce_extraction: $message"
-    exit 1
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 lassign $argv source target ground
 if {$ground eq ""} {

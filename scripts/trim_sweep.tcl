@@ -5,10 +5,7 @@
 # ends; the trim controller then sweeps the codes around the model of each run. Every condition
 # goes into the record, the failed ones with their reason.
 
-proc fail {message} {
-    puts stderr "trim_sweep: $message"
-    exit 1
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 if {[llength $argv] ni {2 3} || ([llength $argv] == 3 && [lindex $argv 2] ne "--reuse")} {
     fail "usage: trim_sweep.tcl OUT RECORD ?--reuse?"
@@ -104,9 +101,7 @@ puts $handle "leakage run at that condition."
 puts $handle ""
 puts $handle "| Corner | VDD (V) | Temperature (C) | First | Last | Trim code | Holes | Empty | Nominal code in window | Violations | Array standby (nA) |"
 puts $handle "|---|---|---|---|---|---|---|---|---|---|---|"
-set timing [open [file join $root benches include timing.spice]]
-regexp -line {^\.param code_nom = (\d+)} [read $timing] -> nominal
-close $timing
+set nominal [timing [read_timing] code_nom]
 foreach row $rows {
     lassign $row corner vdd temp state result
     if {$state eq "failed"} {
