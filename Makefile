@@ -9,7 +9,7 @@ JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 EXTRACTION := $(shell tclsh scripts/common.tcl extraction)
 
-.PHONY: all tools generate netlist layout extract plots figures macro trim-sweep test check clean
+.PHONY: all tools generate netlist layout extract plots figures macro trim-sweep strobe-search test check clean
 
 all: netlist layout macro
 
@@ -78,6 +78,10 @@ macro: netlist extract
 # model bench runs); the record is committed
 trim-sweep: netlist
 	tclsh scripts/trim_sweep.tcl build/sweep doc/trim_sweep.md
+
+# the earliest strobe that reads both cases of read_access at ss, as information on the margin of t_SAE
+strobe-search: netlist extract
+	tclsh scripts/strobe_search.tcl build/strobe
 
 test: tools
 	tclsh tests/test_trim_window.tcl

@@ -204,14 +204,6 @@ let tzero = t0 + 4 * tcyc
 let qone = t0 + 4 * tcyc - 1n
 let qzero = t0 + 5 * tcyc - 1n
 
-* search state, set before the first run so that it lives in the const plot
-let low = 0
-let high = tsae
-let found = 0
-let step = 0
-let middle = 0
-let access_min = 0
-
 * strobe of the macro
 run
 meas tran q_one find v(q) at=$&qone
@@ -229,34 +221,6 @@ if errors = 0
   echo "access_time = $&access_time"
   echo "access_one = $&access_one"
   echo "access_zero = $&access_zero"
-end
-
-* earliest strobe that reads both cases, by bisection between 0 and tsae
-* the latch is measured only on runs that read correctly, so every measure finds its crossing
-while step < 7
-  let middle = (low + high) / 2
-  alterparam tstrobe = $&middle
-  reset
-  run
-  meas tran q_one find v(q) at=$&qone
-  meas tran q_zero find v(q) at=$&qzero
-  if (q_one gt half) & (q_zero lt half)
-    meas tran rwl_one when v(rwl7)=$&half rise=1 from=$&tone
-    meas tran q_rise when v(q)=$&half rise=1 from=$&tone
-    meas tran rwl_zero when v(rwl8)=$&half rise=1 from=$&tzero
-    meas tran q_fall when v(q)=$&half fall=1 from=$&tzero
-    let access_min = max(q_rise - rwl_one, q_fall - rwl_zero) * 1e9
-    let high = middle
-    let found = 1
-  else
-    let low = middle
-  end
-  let step = step + 1
-end
-if found = 1
-  let strobe_min = high * 1e9
-  echo "strobe_min_ns = $&strobe_min"
-  echo "access_at_min_ns = $&access_min"
 end
 .endc
 .end
