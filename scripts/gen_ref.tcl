@@ -120,7 +120,7 @@ for {set bit 0} {$bit < $levels} {incr bit} {
 # selector tree, one transmission gate per input, node and level; code bit 0 picks between
 # adjacent taps
 note 1400 -160 "selector" 0.3
-note 1400 -120 "transmission gates, because the taps run from 0.11 to 0.97 vdd and neither device alone passes the middle at ss, 0 c"
+note 1400 -120 "transmission gates, because the taps run from [format %.3f [expr {double($res_bottom) / $string_units}]] to [format %.3f [expr {double($res_bottom + $taps - 1) / $string_units}]] vdd and neither device alone passes the middle at ss, 0 c"
 set inputs {}
 for {set i 0} {$i < $taps} {incr i} {
     lappend inputs T$i

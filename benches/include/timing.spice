@@ -8,5 +8,6 @@
 .param twdata = 5n
 * least time from the rising edge of a write to SLEEP rising
 .param tsleep_write = 20n
-* least time from a change of CODE to the next access: a full-range step settles in 1.7 us at sf
+* least time from a change of CODE to the next access, several times the slowest full-range settling
+* of VREF (code_settle of column_read)
 .param tcode = 2u
