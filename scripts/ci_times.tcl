@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
-# prints the wall time, CPU time and peak memory of every bench of a sign-off run, summed over its
-# corners, samples and fault runs, from the ngspice.times files that the CI timing script leaves in
-# each run folder, and the most memory that the runs held at once
-# usage: tclsh scripts/ci_times.tcl build/signoff/NAME
+# usage: tclsh scripts/ci_times.tcl build/signoff/NAME ...
+
+# the CI budget of ngspice over every configuration, measured on the developers' machine
+set budget_cpu_minutes 150
+set budget_memory_gb 16.5
 
 # one run a line: wall seconds, CPU seconds, peak resident kB, start in epoch seconds
 proc read_times {text source} {
@@ -121,9 +122,10 @@ proc report {root} {
         set total_wall [expr {$total_wall + $wall}]
         set total_cpu [expr {$total_cpu + $cpu}]
     }
+    set held [concurrent_peak $all]
     puts [format "%-40s %6s %10.1f %10.1f" "all ngspice runs" "" $total_wall $total_cpu]
     puts [format "ngspice CPU time of the sign-off run: %.1f minutes" [expr {$total_cpu / 60.0}]]
-    puts [format "most memory held by ngspice runs at once: %.1f GB" [expr {[concurrent_peak $all] / 1048576.0}]]
+    puts [format "most memory held by ngspice runs at once: %.1f GB" [expr {$held / 1048576.0}]]
 
     set walls {}
     foreach {bench wall} [command_walls $root] {
@@ -133,16 +135,41 @@ proc report {root} {
         set runs [dict get $walls $bench]
         puts [format "%-40s %6d %10.1f %10s %12s" $bench [llength $runs] [tcl::mathop::+ {*}$runs] "no ngspice" ""]
     }
+    return [list $total_cpu $held]
+}
+
+# the configurations run one after the other, so their CPU adds up and their memory does not
+proc budget {totals} {
+    global budget_cpu_minutes budget_memory_gb
+    set cpu 0.0
+    set held 0
+    foreach {total peak} $totals {
+        set cpu [expr {$cpu + $total / 60.0}]
+        set held [expr {max($held, $peak / 1048576.0)}]
+    }
+    set verdict [expr {$cpu <= $budget_cpu_minutes && $held <= $budget_memory_gb ? "within" : "over"}]
+    return [format "ngspice over every configuration: %.1f CPU-minutes against %g, %.1f GB at once against %g: %s the budget" \
+        $cpu $budget_cpu_minutes $held $budget_memory_gb $verdict]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set root [lindex $argv 0]
-    if {$root eq "" || ![file isdirectory $root]} {
-        puts "error: no sign-off folder '$root'"
+    if {![llength $argv]} {
+        puts "error: usage: ci_times.tcl build/signoff/NAME ..."
         exit 1
     }
-    if {[catch {report $root} message]} {
-        puts "error: $message"
-        exit 1
+    set totals {}
+    foreach root $argv {
+        set root [string trimright $root /]
+        if {![file isdirectory $root]} {
+            puts "error: no sign-off folder '$root'"
+            exit 1
+        }
+        puts "== time of each bench in $root"
+        if {[catch {report $root} result]} {
+            puts "error: $result"
+            exit 1
+        }
+        lappend totals {*}$result
     }
+    puts [budget $totals]
 }

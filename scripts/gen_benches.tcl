@@ -58,11 +58,12 @@ proc bench {file title sequence settings} {
     # device bypass skips the static cells between edges; at tt the macro reads the same bits with the
     # same Q margin (850 mV) with it as without
     set option [dict merge {
+        start 400e-9 free 4
         period 50e-9 sleep {} supply {} tail 0 checks 1 wordlines 1 options "klu method=gear bypass=1" measures {} step 0.5n tmax {}
         extra {} analysis {} saves {} oxide 0
     } $settings]
     set period [dict get $option period]
-    set start 400e-9
+    set start [dict get $option start]
     set stop [expr {$start + [llength $sequence] * $period + [dict get $option tail]}]
 
     set f [open $file w]
@@ -83,10 +84,10 @@ proc bench {file title sequence settings} {
     puts $f "vneg vneg_source 0 {vneg}\nrneg vneg_source vneg 100"
 
     puts $f "\n* clock, strobe and sleep"
-    # four free cycles before the sequence, then one pulse in every cycle that is not stopped;
+    # free cycles before the sequence, then one pulse in every cycle that is not stopped;
     # a sequence that starts stopped has no free cycles
     set clock {0 0}
-    for {set index -4} {$index < [llength $sequence]} {incr index} {
+    for {set index -[dict get $option free]} {$index < [llength $sequence]} {incr index} {
         set kind [lindex $sequence [expr {max($index, 0)}] 0]
         if {$kind eq "stop"} continue
         set rise [seconds [edge_time $start $period $index]]
@@ -289,46 +290,43 @@ proc bench {file title sequence settings} {
     close $f
 }
 
-# the whole macro: a checkerboard and its inverse on every row (each row written after one with
-# opposite data), a write cut short by sleep, then a wake after exactly t_wake and a read of every row
+# the whole macro: a checkerboard written and read on every row (each row written after one with
+# opposite data), its inverse written, a write cut short by sleep, then a wake after exactly t_wake
+# and a read of every row, which reads the inverse
 set period 50e-9
-set sequence {{idle 0 0} {idle 0 0}}
-foreach pattern {checkerboard inverse_board} {
-    for {set row 0} {$row < $rows} {incr row} {
-        set word [checkerboard $row]
-        if {$pattern eq "inverse_board"} { set word [inverse $word] }
-        lappend sequence [list write $row $word]
-    }
-    for {set row 0} {$row < $rows} {incr row} {
-        set word [checkerboard $row]
-        if {$pattern eq "inverse_board"} { set word [inverse $word] }
-        lappend sequence [list read $row $word]
-    }
+set sequence {}
+for {set row 0} {$row < $rows} {incr row} {
+    lappend sequence [list write $row [checkerboard $row]]
+}
+for {set row 0} {$row < $rows} {incr row} {
+    lappend sequence [list read $row [checkerboard $row]]
+}
+for {set row 0} {$row < $rows} {incr row} {
+    lappend sequence [list write $row [inverse [checkerboard $row]]]
 }
 set interrupted [llength $sequence]
 lappend sequence [list write 7 [checkerboard 7]]
-# two cycles for the cut write to end, then the clock stops through sleep and most of t_wake, and runs
-# again for the last four cycles before the first access
-set asleep [llength $sequence]
-lappend sequence {idle 0 0} {idle 0 0}
-for {set cycle 0} {$cycle < 27} {incr cycle} { lappend sequence {stop 0 0} }
-for {set cycle 0} {$cycle < 4} {incr cycle} { lappend sequence {idle 0 0} }
+
+# the clock stops through sleep and most of t_wake, and runs again for two cycles before the first access
+for {set cycle 0} {$cycle < 31} {incr cycle} { lappend sequence {stop 0 0} }
+for {set cycle 0} {$cycle < 2} {incr cycle} { lappend sequence {idle 0 0} }
 set awake [llength $sequence]
 for {set row 0} {$row < $rows} {incr row} {
     set word [inverse [checkerboard $row]]
     if {$row == 7} { set word [checkerboard 7] }
     lappend sequence [list read $row $word]
 }
-set start 400e-9
+set start [expr {2 * $period}]
 set sleep_rise "[seconds [expr {$start + $interrupted * $period}]] + tsleep_write"
 set first_access [expr {$start + $awake * $period}]
 bench benches/macro.spice "puca macro: checkerboard, inverse, write cut by sleep, wake and read" $sequence [dict create \
-    period $period tmax 5n oxide 1 \
+    period $period tmax 5n oxide 1 start $start free 1 options "klu method=gear bypass=1 trtol=14" \
     sleep [list "{$sleep_rise}" 0 "{$sleep_rise + tedge}" {{vdd}} \
         "{[seconds $first_access] - twake}" {{vdd}} "{[seconds $first_access] - twake + tedge}" 0]]
 
 # supply current at 10 MHz: reads and writes alternate, the reference string on, averaged over whole cycles
 set period 100e-9
+set start 400e-9
 set sequence {{idle 0 0} {idle 0 0}}
 for {set row 0} {$row < 8} {incr row} {
     lappend sequence [list write $row [checkerboard $row]] [list read $row [checkerboard $row]]

@@ -30,6 +30,16 @@ foreach {name order} {bench_table_ascending {{1 2 100 0} {3 4 900 10}} bench_tab
     check $name [expr {$row eq {2 4.0 6.0 900} ? "" : "gave $row, expected 2 4.0 6.0 900"}]
 }
 
+# the budget over two configurations: CPU adds up, memory is the larger peak, either over the budget fails it
+foreach {name totals expect} {
+    budget_within {6000 8000000 2400 3000000} "140.0 CPU-minutes against 150, 7.6 GB at once against 16.5: within"
+    budget_cpu_over {6000 8000000 3060 3000000} "151.0 CPU-minutes against 150, 7.6 GB at once against 16.5: over"
+    budget_memory_over {3000 3000000 3000 17600000} "100.0 CPU-minutes against 150, 16.8 GB at once against 16.5: over"
+} {
+    set line [budget $totals]
+    check $name [expr {[string first $expect $line] >= 0 ? "" : "gave '$line'"}]
+}
+
 # wall time of a command bench without ngspice, from the mtimes of its command file and log
 set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ci_times_test_[pid]]
 file delete -force $folder
