@@ -33,9 +33,10 @@ proc input_level {cycle field bit} {
     }
 }
 
-# inputs for a cycle change 1 ns after the edge before it, as from rising-edge flip-flops
+# inputs for a cycle change 1 ns after the edge before it, as from rising-edge flip-flops; they start
+# idle, so that a free cycle before the sequence accesses nothing
 proc input_points {sequence field bit start period} {
-    set previous [input_level [lindex $sequence 0] $field $bit]
+    set previous [input_level {idle 0 0} $field $bit]
     set points [list 0 [expr {$previous ? "{vdd}" : 0}]]
     set index 0
     foreach cycle $sequence {
@@ -320,7 +321,7 @@ set start [expr {2 * $period}]
 set sleep_rise "[seconds [expr {$start + $interrupted * $period}]] + tsleep_write"
 set first_access [expr {$start + $awake * $period}]
 bench benches/macro.spice "puca macro: checkerboard, inverse, write cut by sleep, wake and read" $sequence [dict create \
-    period $period tmax 5n oxide 1 start $start free 1 options "klu method=gear bypass=1 trtol=14" \
+    period $period tmax 5n oxide 1 start $start free 1 \
     sleep [list "{$sleep_rise}" 0 "{$sleep_rise + tedge}" {{vdd}} \
         "{[seconds $first_access] - twake}" {{vdd}} "{[seconds $first_access] - twake + tedge}" 0]]
 
