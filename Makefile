@@ -84,6 +84,7 @@ test: tools
 	tclsh tests/test_ci_times.tcl
 	tclsh tests/test_reduce_extraction.tcl
 	tclsh tests/test_model.tcl
+	tclsh tests/test_standby.tcl
 
 check: netlist layout extract
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/"; exit 1; }

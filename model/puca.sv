@@ -34,7 +34,9 @@ module puca (
   // figures read by the benches
   integer violations = 0;
   real i_vdda_na = I_ARRAY_NA;
-  real i_vdd_ua = 0.0;
+  real i_vdd_ua = I_SLEEP_VDD_NA / 1000.0;
+  // nothing in the wordline drivers follows SLEEP, so they leak into VNEG alike awake and asleep
+  real i_vneg_na = I_SLEEP_VNEG_NA;
   real rwl_time_ns = NEVER;
 
   // sleep and reference
@@ -130,7 +132,7 @@ module puca (
       asleep = 1'b1;
       reading = 1'b0;
       read_unknown = 1'b0;
-      i_vdd_ua = 0.0;
+      i_vdd_ua = I_SLEEP_VDD_NA / 1000.0;
     end
   endtask
 

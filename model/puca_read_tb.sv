@@ -124,6 +124,9 @@ module puca_read_tb;
     if (found_one && found_zero)
       $display("access_time = %0.3f", access_one > access_zero ? access_one : access_zero);
     $display("standby_current = %0.6g", dut.i_vdda_na);
+    $display("sleep_vdd_current = %0.6g", dut.i_vdd_ua * 1000.0);
+    $display("sleep_vneg_current = %0.6g", dut.i_vneg_na);
+    $display("sleep_current = %0.6g", dut.i_vdd_ua * 1000.0 + dut.i_vdda_na + dut.i_vneg_na);
     $display("errors = %0d", errors);
     $display("violations = %0d", dut.violations);
     $finish;

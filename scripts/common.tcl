@@ -8,6 +8,8 @@ set rows 16
 set columns 16
 set pitch_x 10.2
 set pitch_y 9.2
+# the critical column, farthest from the wordline drivers
+set critical_column 15
 
 # loads of one read wordline and one read bitline of the drawn array: 35.6 fF and 31.3 fF
 # extracted with their coupling, and 3 fF of metal to the periphery

@@ -60,6 +60,8 @@ set sources {
     function_typical extracted function extracted array_standby extracted supply_current extracted
     read_access extracted read_access_extracted extracted unselected_wordlines extracted
     oxide_peak_macro extracted standby_settled extracted standby_cells_kept extracted standby_typical extracted
+    standby_latches extracted standby_gmin extracted standby_sleep extracted standby_sleep_typical extracted
+    standby_column extracted
     model_access model controller_bench logic controller_reset logic
     controller_setup flow controller_hold flow controller_routing flow
 }
@@ -163,6 +165,7 @@ set model_rows {
     model_access_ns "Read access of the model" ns
     access_error "Model against transistors" %
     model_standby_na "Array standby current of the model (256 cells)" nA
+    model_sleep_na "Sleep current of the model, VDD + VDDA + VNEG" nA
     t_clk_rwl_ns "CLK to far read wordline at VDD/2" ns
     t_write_ns "Write wordline to the cell flipped" ns
     read_fresh_ua "Read-stack current, a freshly written 1" uA
@@ -179,6 +182,8 @@ set model_rows {
     tau_wake_ns "VREF time constant after wake" ns
     string_ua "Reference string current" uA
     cell_leakage_pa "Cell leakage in sleep bias" pA
+    sleep_vdd_na "Sleep current of VDD, from one of each periphery block" nA
+    sleep_vneg_na "Sleep current of VNEG, from one wordline driver" nA
 }
 set model_figures {}
 foreach corner $corners {

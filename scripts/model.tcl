@@ -407,6 +407,52 @@ if {[value $text kept] != 2} {
 }
 set array_leakage [expr {256 * $cell_leakage / 1000.0}]
 
+# Sleep current of the periphery: one of each block in the state that SLEEP puts it in, each on a
+# supply of its own, with every input static and the code at the nominal code. The output latch
+# holds Q = 0, as in the standby bench, and must still hold it at the end.
+set blocks {ctrl decoder ref wldrv wrdrv sense}
+set lines [list "vdd vdd 0 {vdd}" "vneg vneg 0 {vneg}"]
+foreach block $blocks {
+    lappend lines "v$block vdd_$block 0 {vdd}"
+}
+set selects {}
+foreach prefix {rsb wsb} {
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend selects $prefix$row
+    }
+}
+set latched {}
+for {set column 0} {$column < $columns} {incr column} {
+    lappend latched dl$column
+}
+lappend lines "xctrl vdd_ctrl 0 vdd 0 0 0 0 0 0 0 [lrepeat $columns 0] al0 al1 al2 al3 [join $latched] rd wr wen pre_b clamp stren puca_ctrl"
+lappend lines "xdecoder vdd_decoder 0 al0 al1 al2 al3 rd wr [join $selects] puca_decoder"
+lappend lines "xwldrv vdd_wldrv 0 vneg rsb0 rwl puca_wldrv"
+lappend lines "xwrdrv vdd_wrdrv 0 dl0 wen wbl wblb puca_wrdrv"
+lappend lines "xsense vdd_sense 0 rbl vref 0 pre_b clamp q puca_sense"
+set code_nets [lmap bit {0 1 2 3 4} {expr {($code_nom >> $bit) & 1 ? "vdd" : 0}}]
+lappend lines "xref vdd_ref 0 stren [join $code_nets] vref puca_ref"
+lappend lines ".ic v(xsense.qs)=0 v(xsense.qr)={vdd}"
+lappend lines ".options gmin=1e-18 klu method=gear trtol=1e4"
+set control [list "tran 1u 1e4 0 100" "let last = length(time) - 1"]
+foreach block $blocks {
+    lappend control "let sleep_${block}_na = -1e9 * i(v$block)\[last\]"
+}
+lappend control "let sleep_vneg_one_na = 1e9 * i(vneg)\[last\]" "let rail = v(vdd)\[last\]" \
+    "let decided = (v(xsense.qs)\[last\] lt 0.1 * rail) * (v(xsense.qr)\[last\] gt 0.9 * rail) * (v(q)\[last\] lt 0.1 * rail)" \
+    {*}[echoes {*}[lmap block $blocks {format sleep_%s_na $block}] sleep_vneg_one_na decided]
+set saves [concat [lmap block $blocks {format i(v%s) $block}] i(vneg) v(vdd) v(xsense.qs) v(xsense.qr) v(q)]
+set text [block_deck sleep "puca periphery in sleep, one of each block" [join $lines \n] [join $saves] [join $control \n]]
+if {[value $text decided] != 1} {
+    fail "the output latch of the sleep run left Q = 0"
+}
+foreach block $blocks {
+    set sleep($block) [value $text sleep_${block}_na]
+}
+set sleep_vdd [expr {$sleep(ctrl) + $sleep(decoder) + $sleep(ref) + 2 * $rows * $sleep(wldrv) \
+    + $columns * ($sleep(wrdrv) + $sleep(sense))}]
+set sleep_vneg [expr {2 * $rows * [value $text sleep_vneg_one_na]}]
+
 # corner parameters of the model
 set rules [dict create T_CODE_NS [expr {[dict get $timing tcode]}] T_WAKE_NS $twake \
     T_SLEEP_WRITE_NS [dict get $timing tsleep_write] T_WPULSE_NS $twpulse]
@@ -417,7 +463,8 @@ foreach {name number} [list CHAR_VDD_V $vdd CHAR_TEMP_C $temp T_CLK_RWL_NS $t_cl
         C_RBL_FF $rbl_cap I_RBL_DROOP_UA [expr {$rbl_droop / 1000.0}] V_RWL_STEP_MV $rwl_step V_SET_MV [expr {1000 * $v_set}] \
         V_RESET_MV [expr {1000 * $v_reset}] V_INPUT_FLOOR_V $floor \
         T_LATCH_A_NS $latch_a T_LATCH_B_NS $latch_b TAU_CODE_NS $tau_code TAU_WAKE_NS $tau_wake \
-        I_CELL_PA $cell_leakage I_ARRAY_NA $array_leakage I_STRING_UA $string_current] {
+        I_CELL_PA $cell_leakage I_ARRAY_NA $array_leakage I_SLEEP_VDD_NA $sleep_vdd I_SLEEP_VNEG_NA $sleep_vneg \
+        I_STRING_UA $string_current] {
     puts $handle [format "localparam real %s = %.6g;" $name $number]
 }
 dict for {name number} $rules {
@@ -447,6 +494,7 @@ puts $handle $text
 close $handle
 set model_access [value $text access_time]
 set model_standby [value $text standby_current]
+set model_sleep [value $text sleep_current]
 set model_errors [value $text errors]
 if {$model_errors != 0} {
     fail "the model misread $model_errors bits of the read_access sequence at the nominal code"
@@ -470,9 +518,12 @@ puts [format "tau_wake_ns = %.2f" $tau_wake]
 puts [format "vref_nominal_v = %.4f" $vref_nom]
 puts [format "string_ua = %.3f" $string_current]
 puts [format "cell_leakage_pa = %.4f" $cell_leakage]
+puts [format "sleep_vdd_na = %.4f" $sleep_vdd]
+puts [format "sleep_vneg_na = %.4f" $sleep_vneg]
 
 # model against the transistors
 puts [format "transistor_access_ns = %.4f" $transistor_access]
 puts [format "model_access_ns = %.4f" $model_access]
 puts [format "model_standby_na = %.4f" $model_standby]
+puts [format "model_sleep_na = %.4f" $model_sleep]
 puts [format "access_error = %.3f" [expr {100.0 * abs($model_access - $transistor_access) / $transistor_access}]]

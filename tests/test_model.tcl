@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # The read testbench of the model runs on the test parameters of model_window.svh and on the variants in
 # tests/cases/model_*.svh. The known case gives its access times, worked out by hand from the
-# model's equations, on "// expect" lines. A parameter file that is garbled, short of a parameter
+# model's equations, on "// expect" lines. In sleep the model gives each pin the current of its
+# parameter and their sum. A parameter file that is garbled, short of a parameter
 # or missing must stop the compile.
 
 set here [file dirname [file normalize [info script]]]
@@ -42,7 +43,7 @@ proc simulate {image args} {
             dict set figures $name $value
         }
     }
-    foreach name {standby_current errors violations} {
+    foreach name {standby_current sleep_vdd_current sleep_vneg_current sleep_current errors violations} {
         if {![dict exists $figures $name]} {
             error "no $name in the output"
         }
@@ -103,10 +104,21 @@ if {$status} {
         if {$one <= 0 || $zero <= 0 || $slower != max($one, $zero)} {
             append problem "access $one and $zero, access_time $slower; "
         }
-        if {![regexp -line {^localparam real I_ARRAY_NA = (\S+);$} [contents $placeholder] -> array]} {
-            append problem "no I_ARRAY_NA in the placeholder file; "
-        } elseif {![within [figure $figures standby_current] $array 1e-6]} {
-            append problem "standby_current [figure $figures standby_current], expected $array; "
+        set parameters [contents $placeholder]
+        foreach {name figure} {I_ARRAY_NA standby_current I_SLEEP_VDD_NA sleep_vdd_current I_SLEEP_VNEG_NA sleep_vneg_current} {
+            if {![regexp -line "^localparam real $name = (\\S+);\$" $parameters -> wanted]} {
+                append problem "no $name in the placeholder file; "
+            } elseif {![within [figure $figures $figure] $wanted 1e-6]} {
+                append problem "$figure [figure $figures $figure], expected $wanted; "
+            } else {
+                set pin($name) $wanted
+            }
+        }
+        if {[array size pin] == 3} {
+            set sum [expr {$pin(I_ARRAY_NA) + $pin(I_SLEEP_VDD_NA) + $pin(I_SLEEP_VNEG_NA)}]
+            if {![within [figure $figures sleep_current] $sum 1e-6]} {
+                append problem "sleep_current [figure $figures sleep_current], expected $sum; "
+            }
         }
     } message]} {
         set problem $message
