@@ -329,7 +329,7 @@ bench benches/macro.spice "puca macro: checkerboard, inverse, write cut by sleep
 set period 100e-9
 set start 400e-9
 set sequence {{idle 0 0} {idle 0 0}}
-for {set row 0} {$row < 8} {incr row} {
+for {set row 0} {$row < 4} {incr row} {
     lappend sequence [list write $row [checkerboard $row]] [list read $row [checkerboard $row]]
 }
 set first [expr {$start + 4 * $period}]

@@ -25,23 +25,30 @@ proc storage {row column node} {
     return [expr {$flat ? "xarray.xcell_${row}_${column}_$node" : "xarray.xcell_${row}_$column.$node"}]
 }
 
-# the column deck's top: the macro with the other columns taken out, from the same netlists
+# The column decks' tops: the macro with the other columns taken out, from the same netlists. The
+# columns at the two edges of the array carry whole outer MN2 drains at VDDA where the inner ones
+# share them, so the array is two edge columns (the critical one stands for both) and fourteen inner
+# ones (its neighbour stands for them).
+set edge_column $critical_column
+set inner_column [expr {$critical_column > 0 ? $critical_column - 1 : 1}]
 set wires_text [read_file [file join $root spice puca_wires.spice]]
 set cuts [dict create puca_array $array_ports puca_wires [lindex [find_cell $wires_text puca_wires] 0]]
-if {[catch {
-    set column_text {}
-    foreach {cell text} [list puca_array $cells_text puca_wires $wires_text] {
-        lappend column_text [lindex [cut_column $text $cell $critical_column] 1]
+foreach {kind column} [list edge $edge_column inner $inner_column] {
+    if {[catch {
+        set column_text {}
+        foreach {cell text} [list puca_array $cells_text puca_wires $wires_text] {
+            lappend column_text [lindex [cut_column $text $cell $column] 1]
+        }
+        lassign [column_top [read_file [file join $root spice puca.spice]] puca $column $cuts] ports($kind) top
+        lappend column_text $top
+    } message]} {
+        fail "column cut: $message"
     }
-    lassign [column_top [read_file [file join $root spice puca.spice]] puca $critical_column $cuts] column_ports top
-    lappend column_text $top
-} message]} {
-    fail "column cut: $message"
+    set handle [open [file join $workdir column_$kind.spice] w]
+    puts $handle "* the macro with column $column alone: written by scripts/standby.tcl"
+    puts $handle [join $column_text \n]
+    close $handle
 }
-set handle [open [file join $workdir column.spice] w]
-puts $handle "* the macro with column $critical_column alone: written by scripts/standby.tcl"
-puts $handle [join $column_text \n]
-close $handle
 set macro_ports [lindex [find_cell [read_file [file join $root spice puca.spice]] puca] 0]
 
 # Sleep with every input static: SLEEP high, the clock stopped low, no access, the code held at
@@ -136,24 +143,30 @@ proc standby_deck {name title cell ports includes columns gmin} {
     return $text
 }
 
-# the whole macro at the corner of the binding row, with the column beside it for the agreement
+# the whole macro at the corner of the binding row, with the columns beside it for the agreement
 set all_columns {}
 for {set column 0} {$column < $columns} {incr column} {
     lappend all_columns $column
 }
-set column_sources [list {vdd VDD 1} [list vdd_column VDD $columns] [list vdda VDDA $columns] {vneg VNEG 1}]
 set whole [expr {$corner eq "ff"}]
-set text [standby_deck standby_column "puca standby in sleep, the macro with column $critical_column alone" \
-    puca_column $column_ports [list [file join $workdir column.spice]] $critical_column [expr {!$whole}]]
-if {[catch {standby_figures $text $column_sources [expr {!$whole}]} column_figures]} {
-    fail "standby_column.log: $column_figures"
+set edges 2
+set sources(edge) [list {vdd VDD 1} [list vdd_column VDD $edges] [list vdda VDDA $edges] {vneg VNEG 1}]
+set sources(inner) [list [list vdd_column VDD [expr {$columns - $edges}]] [list vdda VDDA [expr {$columns - $edges}]]]
+set runs {}
+foreach {kind column} [list edge $edge_column inner $inner_column] {
+    set text [standby_deck standby_$kind "puca standby in sleep, the macro with column $column alone" \
+        puca_column $ports($kind) [list [file join $workdir column_$kind.spice]] $column [expr {!$whole}]]
+    lappend runs [list $text $sources($kind)]
+}
+if {[catch {standby_figures $runs [expr {!$whole}]} column_figures]} {
+    fail "column runs: $column_figures"
 }
 
 set names {array_current vdd_current vneg_current sleep_current drift_pct gmin_shift_pct lost_cells undecided_latches}
 if {$whole} {
     set text [standby_deck standby_macro "puca standby in sleep, whole macro" puca $macro_ports \
         [list [file join $root spice puca.spice] [file join $root spice puca_wires.spice]] $all_columns 1]
-    if {[catch {standby_figures $text {{vdd VDD 1} {vdda VDDA 1} {vneg VNEG 1}} 1} figures]} {
+    if {[catch {standby_figures [list [list $text {{vdd VDD 1} {vdda VDDA 1} {vneg VNEG 1}}]] 1} figures]} {
         fail "standby_macro.log: $figures"
     }
     foreach name $names {

@@ -130,23 +130,54 @@ proc undecided_latches {lines} {
     return $undecided
 }
 
-# every figure of one run; GMIN says whether the run must hold the lower-gmin lines
-proc standby_figures {text sources gmin} {
-    set lines [standby_lines $text]
-    if {![llength [dict get $lines cells]]} {
-        error "no cell lines"
+# pin currents of several runs added up, with their sum recomputed
+proc add_pins {total pins} {
+    if {![dict size $total]} {
+        return $pins
     }
-    if {![llength [dict get $lines latches]]} {
-        error "no latch lines"
+    set sum 0.0
+    foreach pin {VDD VDDA VNEG} {
+        dict set total $pin [expr {[dict get $total $pin] + [dict get $pins $pin]}]
+        set sum [expr {$sum + abs([dict get $total $pin])}]
     }
-    set last [pin_currents $lines $sources currents 0]
-    set half [pin_currents $lines $sources currents 1]
+    dict set total sum $sum
+    return $total
+}
+
+# Every figure of a set of runs, each {TEXT SOURCES}, whose pin currents add up to the macro's;
+# GMIN says whether the runs must hold the lower-gmin lines.
+proc standby_figures {runs gmin} {
+    if {![llength $runs]} {
+        error "no run"
+    }
+    set last {}
+    set half {}
+    set lower {}
+    set lost 0
+    set undecided 0
+    foreach run $runs {
+        lassign $run text sources
+        set lines [standby_lines $text]
+        if {![llength [dict get $lines cells]]} {
+            error "no cell lines"
+        }
+        if {![llength [dict get $lines latches]]} {
+            error "no latch lines"
+        }
+        set last [add_pins $last [pin_currents $lines $sources currents 0]]
+        set half [add_pins $half [pin_currents $lines $sources currents 1]]
+        if {$gmin} {
+            set lower [add_pins $lower [pin_currents $lines $sources gmin 0]]
+        }
+        incr lost [lost_cells $lines]
+        incr undecided [undecided_latches $lines]
+    }
     set figures [dict create \
         array_current [dict get $last VDDA] vdd_current [dict get $last VDD] vneg_current [dict get $last VNEG] \
         sleep_current [dict get $last sum] drift_pct [shift_pct $last $half] \
-        lost_cells [lost_cells $lines] undecided_latches [undecided_latches $lines]]
+        lost_cells $lost undecided_latches $undecided]
     if {$gmin} {
-        dict set figures gmin_shift_pct [shift_pct $last [pin_currents $lines $sources gmin 0]]
+        dict set figures gmin_shift_pct [shift_pct $last $lower]
     }
     return $figures
 }

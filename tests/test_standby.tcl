@@ -68,7 +68,7 @@ check top_short_instance [expr {[catch {column_top [case cut_column_top.spice] t
 
 # whole macro: one of each source
 set whole {{vdd VDD 1} {vdda VDDA 1} {vneg VNEG 1}}
-set figures [standby_figures [case standby_known.log] $whole 1]
+set figures [standby_figures [list [list [case standby_known.log] $whole]] 1]
 expect_near known_vdd [dict get $figures vdd_current] 5
 expect_near known_array [dict get $figures array_current] 3
 expect_near known_vneg [dict get $figures vneg_current] 2
@@ -78,17 +78,28 @@ expect_near known_drift [dict get $figures drift_pct] 1
 expect_near known_gmin [dict get $figures gmin_shift_pct] 1.06
 check known_lost [expr {[dict get $figures lost_cells] == 2 ? "" : "[dict get $figures lost_cells] lost"}]
 check known_latches [expr {[dict get $figures undecided_latches] == 2 ? "" : "[dict get $figures undecided_latches] undecided"}]
-check known_gmin_missing [expr {[catch {standby_figures [case standby_column.log] $whole 1}] ? "" : "accepted"}]
+check known_gmin_missing [expr {[catch {standby_figures [list [list [case standby_column.log] $whole]] 1}] ? "" : "accepted"}]
 
 # column: the column's own sources count 16 times
 set column {{vdd VDD 1} {vdd_column VDD 16} {vdda VDDA 16} {vneg VNEG 1}}
-set figures [standby_figures [case standby_column.log] $column 0]
+set figures [standby_figures [list [list [case standby_column.log] $column]] 0]
 expect_near column_vdd [dict get $figures vdd_current] 21
 expect_near column_array [dict get $figures array_current] 8
 expect_near column_vneg [dict get $figures vneg_current] 2
 expect_near column_sum [dict get $figures sleep_current] 31
 check column_no_gmin [expr {[dict exists $figures gmin_shift_pct] ? "printed without its run" : ""}]
-check column_missing_source [expr {[catch {standby_figures [case standby_column.log] {{vdd VDD 1} {vdd_other VDD 16}} 0}] ? "" : "accepted"}]
+check column_missing_source [expr {[catch {standby_figures [list [list [case standby_column.log] {{vdd VDD 1} {vdd_other VDD 16}}]] 0}] ? "" : "accepted"}]
+check no_run [expr {[catch {standby_figures {} 0}] ? "" : "accepted"}]
+
+# an edge and an inner column, two of the first and fourteen of the second, the shared blocks from the
+# first run alone: VDD 5 + 2 * 1 + 14 * 2, VDDA 2 * 0.5 + 14 * 1, VNEG 2
+set edge {{vdd VDD 1} {vdd_column VDD 2} {vdda VDDA 2} {vneg VNEG 1}}
+set inner {{vdd_column VDD 14} {vdda VDDA 14}}
+set figures [standby_figures [list [list [case standby_column.log] $edge] [list [case standby_inner.log] $inner]] 0]
+expect_near columns_vdd [dict get $figures vdd_current] 35
+expect_near columns_array [dict get $figures array_current] 15
+expect_near columns_sum [dict get $figures sleep_current] 52
+check columns_lost [expr {[dict get $figures lost_cells] == 1 ? "" : "gave [dict get $figures lost_cells], expected the inner run's one lost cell"}]
 
 # agreement of the column with the whole macro, the worst of the two in either order
 set macro [dict create array_current 10.0 sleep_current 100.0]
@@ -96,7 +107,7 @@ expect_near agreement_array_worse [column_error_pct $macro [dict create array_cu
 expect_near agreement_sum_worse [column_error_pct $macro [dict create array_current 10.1 sleep_current 97.0]] 3
 
 foreach name {garbled no_supply no_latch short_cell} {
-    check log_$name [expr {[catch {standby_figures [case standby_$name.log] $whole 0}] ? "" : "accepted"}]
+    check log_$name [expr {[catch {standby_figures [list [list [case standby_$name.log] $whole]] 0}] ? "" : "accepted"}]
 }
 
 finish
