@@ -310,8 +310,9 @@ while the array was drawn and the model was built, which are entered here from R
      - The row on read access of the extracted column is judged by signoff only once every block in its
        bench is drawn, and the periphery is still schematic.
      - moderate
-     - The row stays in the pending list with a reason that starts with 'tool:'; the same bench on the
-       extracted array with the schematic periphery runs in both configurations and gives the figure.
+     - The row stays in the pending list; the same bench on the extracted array with the schematic
+       periphery runs in both configurations and gives the figure. Its first reason blamed the tool
+       (see R50).
      - ``read_access`` on the extracted array
    * - R39
      - The column, trim and mismatch benches build the critical column from the schematic cell, which
@@ -344,7 +345,98 @@ while the array was drawn and the model was built, which are entered here from R
        a 6 ns strobe. At sf the transistor trim also loses codes 29 to 31, where a 0 reads as 1, which
        the model does not show.
      - moderate
-     - Not changed: the transistor trim is the more pessimistic. The datasheet states the difference,
-       and the trim sweep records the model's window at every corner.
+     - At first not changed, the transistor trim being the more pessimistic; the column benches now
+       read with the macro's strobe (R46).
      - ``trim_window``; ``make trim-sweep``
 
+   * - R43
+     - The standby bench printed 1.52e6 nA from VDD at ff, which no row read: its 16 sense output latches
+       started from a failed operating point at QS = QR = 0.86 V. With the latches set, the periphery
+       draws several hundred times the array's 10.9 nA in sleep.
+     - serious
+     - The standby bench holds the whole macro in sleep with every latch set and checked at the end, and
+       prints the current of VDD, VDDA and VNEG and their sum from a settled transient. Rows hold the sum
+       to 40 nA at ff and 1 nA at tt. The periphery is not yet cut in sleep, so both stand in the pending
+       list with their figures; the model takes the sleep current of every pin from its bench.
+     - ``standby_sleep``, ``standby_sleep_typical``, ``standby_latches`` (open until the periphery is cut)
+   * - R44
+     - A sleep cut at the SLEEP edge can lose a write cut at t_SW, and a wake 0.5 ns after a rising edge
+       can power the input latches up as a write.
+     - serious
+     - Open: the sleep cut of the periphery is later work, which enters sleep in order and holds the
+       latches in reset at wake.
+     - ``late_inputs_and_sleep`` (as now); the wake case comes with the cut
+   * - R45
+     - The oxide figure paired the highest and the lowest saved nets, which share no device (2.039 V at ff),
+       and no run held 1.78 V at 0 C.
+     - serious
+     - The figure is taken per device, gate to each terminal and each junction, at 1.78 V, 0 and 105 C,
+       with the largest step over the edges halved once to show it converged; the spread of all nets is
+       printed as information. The drivers are changed by later work, so the rows stay pending.
+     - ``oxide_peak``, ``oxide_peak_macro`` and their convergence row (open)
+   * - R46
+     - The column and trim benches held the strobe for 1.5 ns, a strobe the macro never uses, so the lower
+       edge of the trim window was the latch's speed.
+     - serious
+     - Every column bench reads with the macro's strobe from the timing include: t_SAE after the rising
+       edge of CLK, held until CLK falls, at the trim's 100 ns period. trim_margin is held to 2 codes.
+     - ``trim_window``, ``trim_margin``, ``post_trim_ends``, ``post_trim_mismatch``
+   * - R47
+     - The comment on N9 said that the bitline of a fresh 1 empties before the strobe; at fs, 0 C, 1.62 V
+       it does not.
+     - minor
+     - The comment follows the figure that column_read prints there.
+     - ``column_read.rbl_one`` at fs
+   * - R48
+     - The 15 load latches on VREF were one instance with m=15, whose bitline never fell and whose copies
+       share one mismatch draw.
+     - serious
+     - 15 instances on bitlines that follow the pattern; a test fails on any m= on a subcircuit of the
+       project in every deck that CI runs.
+     - ``trim``, ``column_read``, model bench; ``make test``
+   * - R49
+     - CI took 282 CPU-minutes of ngspice and would take over three hours on a machine 2.5 times slower.
+     - serious
+     - A measured table first, then shorter benches: no idle cycle in the macro bench and its inverse
+       read once, after the wake; the strobe bisection outside CI (``make strobe-search``); faults on
+       short rows; the mismatch column written in one cycle. CI prints the budget over both
+       configurations.
+     - CI's table of every bench and the budget line; ``ci_budget`` in the pending list until met
+   * - R50
+     - read_access_extracted was pending as a fault of the tool, but signoff holds a row to the schematic
+       while a listed cell of its bench has no layout.
+     - minor
+     - The reason says that the periphery of the bench is not drawn yet; its schematic item gives the
+       figure.
+     - ``read_access_extracted`` (open until the periphery is drawn)
+   * - R51
+     - The standby rows at tt were never measured: the whole extracted array does not reach 1e4 s within
+       its limit at 25 C.
+     - serious
+     - At tt the macro is measured on two columns cut from the same extraction with their drivers, clamps
+       and sense slices in sleep, an edge and an inner one weighted 2 and 14, with the shared blocks once.
+       A row at ff holds that estimate within 2 % of the whole macro.
+     - ``standby_column``; ``standby_settled``, ``standby_cells_kept``, ``standby_typical`` at tt
+   * - R52
+     - res_high_po units of 1 um cannot be drawn with the PDK's generators.
+     - moderate
+     - Open: the string is redrawn in units of a drawable width with the periphery's layout.
+     - trim rows, rerun then
+   * - R53
+     - The critical cell is a corner cell with no dummies, and the reduced extraction grounds every
+       coupling capacitor.
+     - moderate
+     - Open: dummies and the kept couplings come with the drawn periphery.
+     - a repeated-read bench at sf, 0 C, then
+   * - R54
+     - Facts written twice had drifted: the code_settle threshold, the basis of t_CODE and the range of the
+       string.
+     - minor
+     - The pitch, column loads, string step, extraction path, timing reader and small helpers live in
+       scripts/common.tcl, read by every script, the layout and the Makefile; column_read is generated.
+     - ``code_settle``; ``make test``
+   * - R55
+     - No estimate exists of the noise of a clocked decision.
+     - moderate
+     - Open: a .noise estimate of the latch and the string comes with the cold-read margin work.
+     - a project row then
