@@ -17,7 +17,7 @@ tools:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "error: no sky130A xschemrc under PDK_ROOT ($(PDK_ROOT))"; exit 1; }
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "error: no OpenROAD flow under FLOW_HOME ($(FLOW_HOME))"; exit 1; }
-	@for tool in xschem ngspice tclsh magic netgen klayout signoff iverilog vvp yosys openroad; do \
+	@for tool in xschem ngspice tclsh magic netgen klayout signoff iverilog vvp yosys openroad openvaf; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; done
 
 # the generated schematics, levels and benches come again from their scripts
@@ -28,7 +28,13 @@ generate: tools
 	tclsh scripts/gen_netlists.tcl spice
 	tclsh scripts/gen_benches.tcl
 
+# the oxide measure: its Verilog-A elements, and the instances and saves of each bench that carries it,
+# typed out from the netlists of that bench (the macro's in extract, once the array is extracted)
 netlist: tools generate $(NETLISTS)
+	@mkdir -p build/oxide
+	openvaf benches/include/oxide.va -o build/oxide/oxide.osdi > build/oxide/openvaf.log 2>&1 \
+	  || { cat build/oxide/openvaf.log; exit 1; }
+	tclsh scripts/oxide.tcl measure benches/periphery.spice build/oxide/periphery
 
 # a parent netlist carries its children, so every netlist follows every schematic
 build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) $(SYMBOLS)
@@ -53,6 +59,7 @@ extract: netlist layout
 	signoff extract -D array_extraction= --to build/magic --out build/magic/log signoff/puca_array.toml puca_array
 	@mkdir -p build/extracted
 	tclsh scripts/reduce_extraction.tcl build/magic/puca_array.spice $(EXTRACTION) VSS
+	tclsh scripts/oxide.tcl measure benches/macro.spice build/oxide/macro
 
 # the committed pictures of the tile and the array, drawn by KLayout with the PDK's layer colours
 PYTHON_EXE ?= python3
@@ -84,6 +91,7 @@ test: tools
 	tclsh tests/test_ci_times.tcl
 	tclsh tests/test_reduce_extraction.tcl
 	tclsh tests/test_model.tcl
+	tclsh tests/test_oxide.tcl
 
 check: netlist layout extract
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/"; exit 1; }
