@@ -164,29 +164,10 @@ proc bench {file title sequence settings} {
         }
     }
 
-    # every net of the macro that switches or leaves a rail, for the oxide bound: control, selects,
-    # wordlines and bitlines at both ends, inner nets of the drivers, storage nodes
-    set oxide_nets {}
+    # the oxide measure's instances and saves, typed out from this bench's netlists by scripts/oxide.tcl
+    set measure build/oxide/[file rootname [file tail $file]]
     if {[dict get $option oxide]} {
-        lappend oxide_nets vdd vdda vneg clk sleep
-        foreach net {rd wr wen pre_b clamp stren} { lappend oxide_nets xdut.$net }
-        for {set row 0} {$row < $rows} {incr row} {
-            foreach prefix {rsb wsb wwl wwld rwl rwld} { lappend oxide_nets xdut.$prefix$row }
-            foreach kind {read write} {
-                foreach net {wlb ps ns} { lappend oxide_nets xdut.xwldrv_$kind$row.$net }
-            }
-        }
-        for {set column 0} {$column < $columns} {incr column} {
-            foreach prefix {wbl wbld wblb wblbd rbl rbls} { lappend oxide_nets xdut.$prefix$column }
-            foreach net {db wbl_n wblb_n wbl_s wblb_s} { lappend oxide_nets xdut.xwrdrv$column.$net }
-        }
-        # the array is simulated as extracted, whose nets are flat: xcell_0_0/q is xcell_0_0_q
-        for {set row 0} {$row < $rows} {incr row} {
-            for {set column 0} {$column < $columns} {incr column} {
-                lappend oxide_nets xdut.xarray.xcell_${row}_${column}_q xdut.xarray.xcell_${row}_${column}_qb
-            }
-        }
-        foreach net $oxide_nets { lappend saves v($net) }
+        puts $f "\n* voltage across every device\n.include $measure.spice"
     }
 
     foreach line [dict get $option extra] { puts $f $line }
@@ -268,23 +249,11 @@ proc bench {file title sequence settings} {
         puts $f "echo \"peak_unselected_mv = \$&peak_unselected_mv\""
     }
 
-    if {[dict get $option oxide]} {
-        puts $f "\n* largest voltage across one oxide or junction: at every time point the highest saved net over the"
-        puts $f "* lowest one; every device has its terminals on these nets or on logic between VSS and VDD"
-        puts $f "let highest = v(vdd)\nlet lowest = v(vneg)"
-        foreach net $oxide_nets {
-            puts $f "let highest = (highest + v($net) + abs(highest - v($net))) / 2"
-            puts $f "let lowest = (lowest + v($net) - abs(lowest - v($net))) / 2"
-        }
-        puts $f "let spread = highest - lowest"
-        puts $f "let oxide_peak_v = vecmax(spread)"
-        puts $f "let oxide_peak_ns = vecmax((spread ge oxide_peak_v) * time) * 1e9"
-        puts $f "* print, not echo: echo keeps six digits, and 1.980004 would read as 1.98"
-        puts $f "print oxide_peak_v oxide_peak_ns"
-    }
-
     foreach line [dict get $option measures] { puts $f $line }
     puts $f ".endc"
+    if {[dict get $option oxide]} {
+        puts $f ".include $measure.control"
+    }
     puts $f ".end"
     close $f
 }
