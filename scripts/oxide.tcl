@@ -346,7 +346,8 @@ proc pair_key {first second} {
     return [lsort [list $first $second]]
 }
 
-# kind -> ordered dict of pair key -> {device label first second} of the first device that has it
+# kind -> ordered dict of pair key -> {first second roles}, the roles being {device label} of every
+# device of the kind that has the pair across two of its terminals
 proc oxide_pairs {devices} {
     set kinds {}
     foreach device $devices {
@@ -357,11 +358,30 @@ proc oxide_pairs {devices} {
             if {$first eq $second} continue
             set key [pair_key $first $second]
             if {![dict exists $kinds $kind $key]} {
-                dict set kinds $kind $key [list $name $label $first $second]
+                dict set kinds $kind $key [list $first $second [list [list $name $label]]]
+            } else {
+                set entry [dict get $kinds $kind $key]
+                lset entry 2 end+1 [list $name $label]
+                dict set kinds $kind $key $entry
             }
         }
     }
     return $kinds
+}
+
+# the devices across a pair, gate oxides first, at most three of them
+proc roles_text {roles} {
+    set gates [lsearch -all -inline -glob -index 1 $roles gate_*]
+    set others [lsearch -all -inline -not -glob -index 1 $roles gate_*]
+    set texts {}
+    foreach role [lrange [concat $gates $others] 0 2] {
+        lassign $role device label
+        lappend texts "$device [join [dict get $::terminal_names $label] { to }]"
+    }
+    if {[llength $roles] > 3} {
+        lappend texts "[expr {[llength $roles] - 3}] more"
+    }
+    return [join $texts ", "]
 }
 
 # measure: the instances, their saves and the control lines
@@ -572,7 +592,7 @@ proc worst_pairs {devices measures groups} {
     dict for {kind pairs} $kinds {
         foreach key [dict keys $pairs] {
             if {![dict exists $measured $kind $key]} {
-                lassign [dict get $pairs $key] device label
+                lassign [lindex [dict get $pairs $key] 2 0] device label
                 error "$device: [join [dict get $::terminal_names $label] { to }] is not measured"
             }
         }
@@ -601,9 +621,9 @@ proc oxide_report {devices measures results} {
     set lines {}
     set overall {}
     foreach kind [lsort [dict keys $worst]] {
-        lassign [dict get $worst $kind] peak time device label first second
+        lassign [dict get $worst $kind] peak time first second roles
         lappend lines [figure oxide_${kind}_v $peak]
-        lappend lines "worst $kind: $device, [join [dict get $::terminal_names $label] { to }] ($first to $second),\
+        lappend lines "worst $kind: [roles_text $roles] ($first to $second),\
             [format %.4f $peak] V at [format %.3f [expr {$time * 1e9}]] ns"
         if {![llength $overall] || $peak > [lindex $overall 0]} {
             set overall [list $peak $time $kind]

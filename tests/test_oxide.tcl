@@ -86,9 +86,9 @@ if {[catch {exec openvaf [file join $here .. benches include oxide.va] -o $osdi 
                 check known_$name [expr {[string is double -strict $value] && [near $value $wanted 1e-4] \
                     ? "" : "gave $value, expected $wanted"}]
             }
-            check known_worst_pmos [expr {[lsearch -glob $lines "worst bench: xm2, gate to source (g2 to vp), 2.1000 V at 6.000 ns"] >= 0 \
+            check known_worst_pmos [expr {[lsearch -glob $lines "worst bench: xm2 gate to source, xm2 gate to body (g2 to vp), 2.1000 V at 6.000 ns"] >= 0 \
                 ? "" : [join $lines \n]}]
-            check known_worst_well [expr {[lsearch -glob $lines "worst wldrv_vneg: xdrv.xmn1, p-well to deep n-well (vn to vp), 2.1500 V at 8.000 ns"] >= 0 \
+            check known_worst_well [expr {[lsearch -glob $lines "worst wldrv_vneg: xdrv.xmn1 p-well to deep n-well (vn to vp), 2.1500 V at 8.000 ns"] >= 0 \
                 ? "" : [join $lines \n]}]
         }
     }
@@ -127,8 +127,8 @@ foreach {order first second wanted} {forward 1.9 2.0 xb backward 2.0 1.9 xa} {
     if {[catch {worst_pairs $devices $measures $groups} worst]} {
         check order_$order $worst
     } else {
-        lassign [dict get $worst bench] peak time name label
-        check order_$order [expr {$name eq $wanted && $label eq "gate_drain" ? "" : "$name $label"}]
+        lassign [dict get $worst bench] peak time first second roles
+        check order_$order [expr {$roles eq [list [list $wanted gate_drain]] ? "" : $roles}]
     }
 }
 set groups [dict create noxide_bench_0 {1.9 1e-9 1} noxide_bench_1 {2.0 2e-9 1}]
