@@ -50,7 +50,7 @@ set trim_state {
     post_trim_ends post-trim trim_margin post-trim retention_long post-trim retention_settled post-trim
     function_typical nominal function nominal read_access nominal read_access_extracted nominal
     supply_current nominal post_trim_mismatch nominal code_settle nominal model_access nominal
-    late_inputs_and_sleep nominal late_inputs_and_sleep_cells nominal oxide_peak nominal
+    late_inputs_and_sleep nominal late_inputs_and_sleep_cells nominal oxide_peak nominal oxide_step nominal
     oxide_peak_macro nominal unselected_wordlines nominal retention_1v2 nominal retention_1v2_settled nominal
 }
 
