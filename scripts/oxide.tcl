@@ -674,8 +674,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 if {![info exists env(PDK_ROOT)]} {
                     error "PDK_ROOT is not set"
                 }
-                set libraries [concat [lsort [glob build/xschem/*.spice]] \
-                    [list $extraction [file join $env(PDK_ROOT) $kit_cells]]]
+                # the extraction comes after the leaves; a bench that needs it and finds it missing
+                # fails on the subckt it lacks
+                set libraries [concat [lsort [glob build/xschem/*.spice]] [file join $env(PDK_ROOT) $kit_cells]]
+                if {[file exists $extraction]} {
+                    lappend libraries $extraction
+                }
                 lassign [oxide_measure [lindex $argv 1] $libraries [lindex $argv 2]] devices pairs groups
                 puts stderr "oxide: [lindex $argv 1]: $devices devices, $pairs pairs in $groups groups"
             }
