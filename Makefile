@@ -74,7 +74,7 @@ plots: layout
 # the datasheet's electrical tables and curves, from the sign-off runs of the last make check
 RUN_LABEL ?= the last make check
 figures:
-	tclsh scripts/electrical_table.tcl "$(RUN_LABEL)" doc/datasheet.md
+	tclsh scripts/electrical_table.tcl "$(RUN_LABEL)" doc/datasheet.md README.md
 	tclsh scripts/plots.tcl build/signoff/puca doc/trim_sweep.md doc
 
 macro: netlist extract

@@ -1,16 +1,13 @@
 #!/usr/bin/env tclsh
 
-# usage: tclsh scripts/electrical_table.tcl RUN_LABEL DATASHEET
-# Writes the datasheet's electrical tables between their markers, from the sign-off runs in
-# build/signoff: every row of both configurations at every corner, the worst of its conditions
-# and samples there, and the model bench's figures.
+# usage: tclsh scripts/electrical_table.tcl RUN_LABEL DATASHEET README
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-if {[llength $argv] != 2} {
-    fail "usage: electrical_table.tcl RUN_LABEL DATASHEET"
+if {[llength $argv] != 3} {
+    fail "usage: electrical_table.tcl RUN_LABEL DATASHEET README"
 }
-lassign $argv label out
+lassign $argv label out readme
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # rows of a configuration and of the files it includes, in their order
@@ -77,6 +74,10 @@ set lines {}
 lappend lines "<!-- written by scripts/electrical_table.tcl from the sign-off runs of $label; do not edit -->"
 lappend lines "| Row | Limit | tt | ss | ff | fs | sf | Unit | Source | Code | State |"
 lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
+set results {}
+lappend results "<!-- written by scripts/electrical_table.tcl from the sign-off runs of $label; do not edit -->"
+lappend results "| Row | Limit | Worst | Corner | Source | State |"
+lappend results "|---|---|---|---|---|---|"
 foreach config {puca puca_array} {
     set values [read_file [file join $root build signoff $config spec values.csv]]
     set figures {}
@@ -122,12 +123,19 @@ foreach config {puca puca_array} {
         }
         set cells {}
         set missed 0
+        set overall ""
+        set overall_corner "-"
         foreach corner $corners {
             if {![dict exists $worst $corner]} {
                 lappend cells "-"
                 continue
             }
             set value [dict get $worst $corner]
+            set lower [expr {$min ne "" && $max eq ""}]
+            if {$overall eq "" || ($lower ? $value < $overall : $value > $overall)} {
+                set overall $value
+                set overall_corner $corner
+            }
             if {($min ne "" && $value < $min) || ($max ne "" && $value > $max)} {
                 set missed 1
             }
@@ -154,6 +162,8 @@ foreach config {puca puca_array} {
         set source [expr {[dict exists $sources $name] ? [dict get $sources $name] : "schematic"}]
         set code [expr {[dict exists $trim_state $name] ? [dict get $trim_state $name] : "-"}]
         lappend lines "| $name: [dict get $row about] | $limit | [join $cells { | }] | [dict get $row unit] | [dict get $source_names $source] | $code | $state |"
+        set shown [expr {$overall eq "" ? "-" : "[format %.4g $overall] [dict get $row unit]"}]
+        lappend results "| $name | $limit [dict get $row unit] | $shown | $overall_corner | [dict get $source_names $source] | $state |"
     }
 }
 
@@ -206,16 +216,21 @@ foreach {name about unit} $model_rows {
     lappend lines "| $about | [join $cells { | }] | $unit |"
 }
 
-set text [read_file $out]
-set begin "<!-- begin electrical table -->"
-set end "<!-- end electrical table -->"
-set first [string first $begin $text]
-set last [string first $end $text]
-if {$first < 0 || $last < $first} {
-    fail "no electrical table markers in $out"
+# the text between a pair of markers of a file, replaced
+proc replace_between {path name lines} {
+    set text [read_file $path]
+    set begin "<!-- begin $name -->"
+    set end "<!-- end $name -->"
+    set first [string first $begin $text]
+    set last [string first $end $text]
+    if {$first < 0 || $last < $first} {
+        fail "no $name markers in $path"
+    }
+    set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n[join $lines \n]\n[string range $text $last end]"
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
 }
-set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n[join $lines \n]\n[string range $text $last end]"
-set handle [open $out w]
-puts -nonewline $handle $text
-close $handle
-puts "electrical_table: $row_count rows and the model's figures written to $out"
+replace_between $out "electrical table" $lines
+replace_between $readme "results table" $results
+puts "electrical_table: $row_count rows and the model's figures written to $out, the results table to $readme"

@@ -373,20 +373,36 @@ stricter measure, as follows.
 
 ### Oxide measure
 
-The periphery testbench prints `oxide_peak_v`, the largest value over every time point of the highest
-saved net minus the lowest saved net. The saved nets are VDD, VDDA, VNEG, the VNEG source, the control
-outputs (CLK, SLEEP, RD, WR, WEN, PRE_B, CLAMP, STREN), every wordline, write bitline, read bitline and
-decoder select, the inner nets of the 32 wordline drivers and 16 write drivers, and Q and QB of the 32
-cells of rows 7 and 8. Every device of the testbench has its terminals on these nets or on logic between
-them, so the figure bounds every gate oxide and junction. It is printed with `print` to ten digits,
-because `echo` keeps six and would show 1.980004 as 1.98. The testbench also prints the largest
-excursion above VDD (`oxide_above_vdd_mv`), the largest below the VNEG source (`oxide_below_vneg_mv`)
-and the time of the peak (`oxide_peak_ns`).
+The first measure, `oxide_peak_v` of the periphery bench, was the highest saved net over the lowest at any
+instant. It read 2.039 V at ff, which paired PRE_B at 1.839 V with a wordline at -0.200 V, two nets that
+share no device, and it could not see inside the PDK's standard cells. The figure is now taken per device
+by `scripts/oxide.tcl`. The script flattens each bench to its devices (the deck and its includes, the
+xschem leaves, the sky130_fd_sc_hd cells and the reduced extraction of the array) and measures five
+terminal pairs of every MOSFET: gate to source, drain and body, drain to body and source to body. A PMOS
+adds its n-well to the substrate, and an NMOS on VNEG adds its p-well to the deep n-well on VDD and the deep
+n-well to the substrate. MIM capacitors and poly resistors have neither gate oxide nor junction and are
+counted and left out. A device's kind is its outermost block, with the wordline driver split into its NMOS
+on VNEG, its NMOS on VSS and its PMOS; anything outside a block is the testbench.
 
-The project row `oxide_peak` holds the figure to 1.98 V at every corner.
+The distinct pairs of each kind are measured in groups of 64 by a Verilog-A element, `oxide_group` in
+`benches/include/oxide.va`, compiled by OpenVAF. At every instant it puts out 10 V plus the largest
+absolute voltage of its pairs, and 10 V plus 1 uV times the index of that pair; the deck takes the peak of
+each output over time and writes it to a file in its run folder. The 10 V offset keeps ngspice's relative
+tolerance on these outputs above the error of the nets that they follow. After the run, signoff's `post`
+step (`oxide.tcl report`) flattens the run's own netlist, checks that every pair of every kind was measured
+exactly once, and prints the worst device of each kind with its pair and time. The spread of the highest
+net over the lowest is kept as information, from `oxide_span` elements over every net. The elements load
+nothing: the periphery run took the same 1307 time points and 4417 iterations with them as without.
 
-At ff (1.78 V) VDD - VNEG is already 1.98 V, so the row allows no excursion at all: a net that rises
-1 mV above VDD while any wordline rests at VNEG, or a wordline that dips 1 mV below VNEG, breaks it.
+Saving the nets instead would not fit the whole macro, whose 2,938 device nets at 14,284 time points hold
+about 336 MB, and behavioral sources were too slow (200 B-sources of 64 pairs took 95.6 s for 2011 time
+points, against 0.2 s without them). With the elements the macro at tt took 1147 CPU-s against 1146 and
+46 MB less memory than with the old bound's 890 saved vectors.
+
+The project row `oxide_peak` holds the figure to 1.98 V at 1.78 V, 0 and 105 C at every process corner, and
+`oxide_step` holds the change of the figure to 2 mV when every step is halved (see "Truncation error and
+the overshoot figures"). At 1.78 V the limit equals VDD - VNEG, so a net that rises 1 mV above VDD while a
+wordline rests at VNEG breaks it.
 
 ### Wordline driver
 
@@ -507,6 +523,89 @@ One periphery run at tt takes 163 to 181 s of CPU and at ff 162 to 172 s, with 1
 and the added vectors.
 
 ### Crossing runs
+
+These runs cross the process with the other temperature, and ff with the low supply. They are not rows
+of the sign-off. Every run is of attempt 4, made with
+`signoff sim signoff/puca.toml periphery --corner C --at temp=T [--at vdd=1.62]`.
+
+| Run | oxide_peak_v | Above VDD (mV) | Below VNEG (mV) | Peak at (ns) | errors | cell_errors |
+|---|---|---|---|---|---|---|
+| fs, 105 C | 1.894795 | 74.8 | 7.7 | 100.1 | 0 | 0 |
+| sf, 0 C | 1.906008 | 53.9 | 82.2 | 588.2 | 0 | 0 |
+| ss, 105 C | 1.887515 | 67.5 | 8.4 | 100.1 | 0 | 0 |
+| ff, 0 C, 1.62 V | 1.930643 | 67.8 | 76.1 | 600.1 | 0 | 0 |
+
+At the corners, attempt 4 reads 1.979206 V at tt, 2.039382 V at ff, 1.908903 V at ss and 1.884029 V at
+sf. Attempt 3 read 1.9177 V at fs, with its peak on CLK at 100.1 ns, away from the SLEEP edge.
+
+### Write driver stack node below VSS when cold
+Cold, the series node WBLB_S (and WBL_S) of a write driver whose data device is off dips 96 mV below VNEG
+(-0.296 V at ff, 0 C, 1.62 V, attempt 3) when WEN falls. MN6 couples the falling WEN into a node that nothing
+holds, and at 0 C the junctions do not pull it back within the cycle. At 1.62 V the figure still holds,
+but the same kick at 1.78 V would put about 2.08 V across MN5. Swapping the order of the stack does not
+remove it, because the node then floats under the data device instead; a small NMOS from the node to
+VSS gated by WEN inverted, or a single gated inverter, would hold it and has not been tried yet.
+
+### The same measure on the whole macro
+The macro bench carries the same elements over all 5,181 devices (10,913 pairs in 177 groups) and prints
+the worst as `macro.oxide_peak_v` for the row `oxide_peak_macro`. It runs at ngspice's default truncation
+tolerance and a 5 ns largest step, so its overshoots may read tens of millivolts low; the converged figure
+is the periphery bench's. At tt (`signoff sim signoff/puca.toml macro --corner tt`, extracted array, the
+sequence of the time before the idle cycles were removed) it read 2.031 V, on the gate of X6 of the
+precharge delay cell of the control block at 5350 ns, where the old bound had read 1.979 V.
+
+### Truncation error and the overshoot figures
+At ngspice's default trtol of 7 the edges of the standard cells are stepped over. Scratch decks of the first
+250 ns of the periphery bench at ff, 1.78 V, 105 C gave, in volts:
+
+| Setting | Time points | Control | Decoder | Write driver | Testbench | Driver PMOS |
+|---|---|---|---|---|---|---|
+| trtol 7, tmax 500 ps | 776 | 2.1280 | 1.8292 | 1.8250 | 1.9966 | 2.0051 |
+| trtol 1, tmax 500 ps | 1307 | 2.1613 | 1.9122 | 1.8472 | 1.9996 | 2.0121 |
+| trtol 0.2, tmax 500 ps | 2081 | 2.1742 | 1.9151 | 1.8733 | 2.0041 | 2.0119 |
+| trtol 0.2, tmax 20 ps | 13402 | 2.1736 | 1.9163 | 1.8733 | 2.0033 | 2.0119 |
+
+At trtol 1, a largest step of 250 ps instead of 1 ns moved nothing by more than 0.1 mV, so halving the
+largest step alone tests nothing near the edges. The periphery bench runs at trtol 1, and the step bench
+(`benches/periphery_step.spice`) runs the same circuit again with the largest step halved and trtol divided
+by 8, which halves every step under second-order Gear integration, where the step allowed goes as the cube
+root of trtol. At ff, 1.78 V the bitcell and the three kinds of the wordline driver moved by 2 mV or less,
+and the decoder, the control logic and the write driver by 11 to 49 mV (`signoff sim signoff/puca.toml
+periphery_step --corner ff`): those figures have not converged, and `oxide_step` is in the pending list.
+
+### Delay cells of the control block
+The worst device of every run at 1.78 V is in a sky130_fd_sc_hd__dlygate4sd3_1 of the control block (the
+WEN release chain and the precharge delay), at 2.18 V from gate to source: 2.1776 V at sf, 1.78 V, 0 C
+(schematic, `signoff sim signoff/puca.toml periphery`). The middle node of that cell has long (0.5 um)
+devices, and the gate-drain overlap of those devices couples the cell's fast first-stage edge into it, so
+the node swings 0.40 V below VSS and 0.25 V above VDD (one cell driven through buf_2 at ff, 105 C, steps of
+2 ps, a scratch deck). The gate of X6 and the source junction of X1 then see VDD plus 0.40 V. The fix is a
+delay whose stages are driven at their own slew, such as buffers, or a delay cell without long middle
+devices, followed by a new per-device run; it is left to the change that cuts the periphery in sleep.
+
+Worst device of each kind over the periphery runs at 1.78 V, 0 and 105 C (schematic):
+
+| Kind | Worst (V) | Where | Device and pair |
+|---|---|---|---|
+| control | 2.1776 | sf, 0 C | X6 of the release delay cell: its middle node to VDD |
+| wordline driver, NMOS on VNEG | 2.0268 | fs, 0 C | MN2 of a read driver, gate to body (WLB to VNEG) |
+| wordline driver, PMOS | 2.0140 | fs, 0 C | MP1 of a write driver, gate to drain (select to wordline) |
+| bitcell | 2.0123 | ss, 0 C | MN10, gate to drain (read wordline to a precharged RBL) |
+| testbench | 2.0060 | fs, 105 C | an access-device load, gate to drain (VNEG to WBL) |
+| wordline driver, NMOS on VSS | 1.9996 | sf, 0 C | MN4 of a read driver, gate to drain |
+| decoder | 1.9562 | ss, 0 C | a drain to body |
+| write driver | 1.9052 | ss, 0 C | MN1, drain to body |
+
+### Periphery bench made shorter
+The periphery bench now runs at half the clock period, as the macro bench does: a write of row 7 with 0000,
+a write of row 8 with FFFF with address and data changing 1 ns after the edge, a read of row 7, a write of
+row 7 with FFFF cut by SLEEP 20 ns after its edge (tsleep_write), a cycle asleep with a write on CE and a
+wake 20 ns into its high phase, and a read of row 7. It lasts 325 ns instead of 950 ns. Most of the old cost
+was the first operating point: under the cells' .ic the default solver took 66 s and 1,815 iterations with
+dynamic gmin stepping failing, and KLU 6.4 s. The loads that stand for the unselected write wordlines and
+for the 14 off access devices on each bitline have the cell's access length of 1 um.
+
+## Crossing runs
 
 These runs cross the process with the other temperature, and ff with the low supply. They are not rows
 of the sign-off. Every run is of attempt 4, made with
@@ -663,8 +762,8 @@ extracted array, it ran 19 CPU-minutes with ngspice's default solver and 9 CPU-m
 integration (with and without KLU) without finishing, and those runs were stopped. At ff the default
 solver took 616 s against 294 s with KLU, so the bench keeps KLU. The likely cause is the slower settling
 of the inner nodes at 25 C, where gmin is 1e-18 and the nodes of the extracted cell carry their wiring
-capacitance, but it was not shown. standby_settled and standby_cells_kept stay in the pending list
-for tt; the binding array_standby row at ff is met on the extracted array.
+capacitance, but it was not shown. standby_settled and standby_cells_kept stood in the pending list
+for tt until the bench measured tt on cut columns (see "Standby at tt on two cut columns").
 
 ### What moved with the drawn cell
 Figures of the CI run of commit 7012a75 (schematic, estimated wire loads, t_SAE 4 ns) against those of
@@ -760,6 +859,59 @@ hook reads the SDC again, repairs and legalises after the tree. The hold misses 
 took one buffer. `signoff sim signoff/puca.toml controller_flow` gave a setup slack of 74.37 ns at the
 slow corner and a hold slack of 0.175 ns at the fast one, with no routing or antenna violation.
 
+## Sleep current
+
+### The periphery's current in sleep was never judged
+The standby bench printed periphery_current = 1.52e6 nA at ff, which no row read: its 16 sense output
+latches started from a failed operating point at QS = QR = 0.86 V, where each drew 95 uA. The bench now
+holds the whole macro in the state that SLEEP puts it in (SLEEP high, the clock stopped low, no access, CODE
+at the nominal code, VREF where the macro leaves it), with the cells set to a checkerboard and every output
+latch to Q = 0 by .ic, and checks at the end that every latch still stands at its rails in that state. It
+prints the current of VDD, VDDA and VNEG and their sum after 1e4 s at gmin 1e-18, and again at 1e-19.
+
+At ff, 1.78 V, 105 C (`signoff sim signoff/puca.toml standby --corner ff`, extracted array) the macro draws
+7.52 uA in sleep: 7.03 uA from VDD, 10.9 nA from VDDA and 0.48 uA into VNEG. Scratch decks on the column deck
+at ff split it by block:
+
+| Block | Sleep current at ff |
+|---|---|
+| sense slice, each of 16 | 385 nA with Q = 0, 312 nA with Q = 1 |
+| wordline driver, each of 32 | 15.0 nA from VDD, the same into VNEG |
+| decoder | 347 nA |
+| reference | 21 nA |
+| control | 18 nA |
+| write driver, each of 16 | 0.08 nA |
+
+Each sense slice holds four single off PMOS across the supply: the strobe buffer's MP13 (2 um, 132 nA), the
+output latch's pull-ups MP7 and MP8 on QS (107 nA), the precharge MP0 into the clamped RBL (73 nA) and the Q
+inverter's MP11 (73 nA). The bench holds every latch at Q = 0, the leakier state. At tt the sum is 19.8 nA,
+17.3 nA of it in the 16 sense slices. The rows on the sum (40 nA at ff, 1 nA at tt) are missed until the
+periphery is cut in sleep, and stand in the pending list.
+
+### Standby at tt on two cut columns
+The whole extracted array does not reach 1e4 s within its limit at 25 C. At tt the bench therefore cuts
+columns from the same netlists (`scripts/cut_column.tcl`): the macro with one column's cells, bitlines,
+write driver and sense slice, the rows and the shared blocks whole, the column's blocks on a supply of
+their own. An edge column and an inner one are cut, because the columns at the two edges of the array
+carry whole outer MN2 drains at VDDA (1.16 um2 and 9.16 um against 0.87 um2 and 6.87 um inside): the edge
+column alone, scaled by 16, overstated the whole array by 7.32 % at ff. The array is taken as two edge
+columns and fourteen inner ones, with the shared blocks once, and agrees with the whole macro within
+0.03 % at ff (standby_column, `signoff sim signoff/puca.toml standby --corner ff`).
+
+The run at tt first stalled on a floor of ngspice's truncation-error estimate. Where a capacitor's current
+is below abstol, the step it allows at second order is sqrt(trtol) seconds, 2.65 s at the default trtol of
+7, so 1e4 s took 3,809 steps with Gear (76 s of analysis on the column), and two such transients with the
+default method took 564 CPU-s. The standby decks run Gear with trtol = 1e4, which lifts that floor to the
+100 s largest step: 151 steps and 16 s. The column's VDDA current at tt was 5.5986, 5.5840 and 5.5969 pA with
+the default method, Gear, and Gear at trtol 1e4, and at ff the whole macro gives 10.8755 nA against the old
+bench's 10.87 nA. At tt the bench gives an array current of 0.089 nA and a sum of 19.8 nA, settled within
+0.04 % (`signoff sim signoff/puca.toml standby --corner tt`).
+
+### The model's sleep current
+The model drew nothing from VDD in sleep. Its bench now runs one of each periphery block in sleep, each on a
+supply of its own, and gives the model the current of every pin: at tt 19.10 nA from VDD, 0.64 nA into VNEG
+and 0.089 nA from VDDA, against 19.10, 0.64 and 0.089 nA from the standby bench.
+
 ## Simulation time
 
 ### Whole-macro benches past their time-out
@@ -829,6 +981,24 @@ GB, which has no swap; the run of c44423d, which finished, peaked at 19.6 GB. Th
 machine down is the likely cause, not a proven one: no kernel log of either run was left. CI now runs
 four at once (JOBS in the Makefile), at most about 16 GB, which is still above the 12 GB of the budget;
 the budget stays in the pending list.
+
+### The whole-macro bench shortened
+A run of the macro bench at tt (`signoff sim signoff/puca.toml macro --corner tt`, its deck rerun by hand
+with `rusage`) took 1101 s: 14,283 accepted and 3,535 rejected time points, 82,041 iterations, 724 s of
+device evaluation, 176 s of factoring and 36 s of solving, and 24 s to read and expand the netlist. A write
+cycle took 178 time points, a read 152, a cycle of the free-running clock with nothing accessed 57 and a
+cycle with the clock stopped 10. The bench now has one free cycle instead of four and no idle cycle before
+or after the sequence, writes and reads the checkerboard, writes the inverse, cuts a write with SLEEP, and
+reads the inverse once, after the wake, with the clock running for two cycles before the first access. The
+same run gives 11,327 time points and 912 CPU-s with the same figures (0 errors, a Q margin of 850 mV, the
+highest unselected wordline at -177.378 mV, the old oxide bound at 1.97919 V against 1.97923 V).
+
+The first deck of that sequence held CE and WE high from the start, so its free cycle wrote row 0, and an
+unselected wordline rose to 1726 mV; the inputs now start idle. A truncation tolerance of 14 instead of 7
+took the old sequence from 1124 to 852 CPU-s with the same bits and wordline peaks, but moved the old oxide
+bound from 1.979 to 2.005 V, so it was not kept. KLU was already the macro's solver: the new sequence with
+ngspice's default solver took 1818 CPU-s against 912, read every bit right, and gave 1592 mV for the highest
+unselected wordline against -177 mV with KLU, which was not traced.
 
 ### CPU time and memory of every bench
 `bash .ci/run` on a clean clone of commit 7012a75 took 94.6 minutes of wall time with four runs at once,
