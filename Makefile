@@ -27,6 +27,7 @@ generate: tools
 	tclsh scripts/gen_ref.tcl
 	tclsh scripts/gen_netlists.tcl spice
 	tclsh scripts/gen_benches.tcl
+	tclsh scripts/column.tcl
 
 netlist: tools generate $(NETLISTS)
 
@@ -84,6 +85,8 @@ test: tools
 	tclsh tests/test_ci_times.tcl
 	tclsh tests/test_reduce_extraction.tcl
 	tclsh tests/test_model.tcl
+	tclsh tests/test_decks.tcl
+	tclsh tests/test_reads.tcl
 
 check: netlist layout extract
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/"; exit 1; }

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 
-source [file join [file dirname [file normalize [info script]]] column.tcl]
+source [file join [file dirname [file normalize [info script]]] column_run.tcl]
 
 set vdd $corner_vdd
 set temp $corner_temp
@@ -22,50 +22,19 @@ proc echoes {args} {
 
 # a deck of our own: title, corner, kit and cells, then body and control
 proc block_deck {name title body saves control {transient 1}} {
-    global header netlist temp vdd workdir
-    set handle [open [file join $workdir $name.spice] w]
-    puts $handle $title
-    puts $handle ".include $header"
-    puts $handle ".temp $temp"
-    puts $handle ".param vdd = $vdd"
-    puts $handle ".include $netlist"
-    puts $handle ""
-    puts $handle $body
-    puts $handle ""
-    puts $handle ".save $saves"
-    puts $handle ".control"
-    puts $handle $control
+    global header netlist temp vdd
+    set lines [list $title ".include $header" ".temp $temp" ".param vdd = $vdd" ".include $netlist" "" $body ""]
+    lappend lines ".save $saves" ".control" $control
     if {$transient} {
-        puts $handle "let supply = -99"
-        puts $handle "meas tran supply avg v(vdd)"
-        puts $handle "echo \"supply $name \$&supply\""
+        lappend lines "let supply = -99" "meas tran supply avg v(vdd)" "echo \"supply $name \$&supply\""
     }
-    puts $handle ".endc"
-    puts $handle ".end"
-    close $handle
+    lappend lines ".endc" ".end"
+    write_deck $name [join $lines \n]
     return [run_deck $name $temp $vdd]
 }
 
-# one transistor read of the critical column
-# A fresh 1 written over a 0 in the cycle before, then a 0 under fifteen 1s read right after
-# the 1 in the row above, at the nominal code: the two cases of read_access.
-set cycles [list [list write [all_rows] 1] [list write {7 8} 0] [list write 7 1] [list read 7 1] [list read 8 0]]
-set plan [sequence $cycles $tstart]
-set control {}
-lappend control "tran 10p [seconds [expr {([dict get $plan stop] + 1.0) * 1e-9}]]"
-foreach read [dict get $plan reads] label {one zero} edge {rise fall} {
-    lassign $read row data strobe_time
-    set from [seconds [expr {($strobe_time - $tsae) * 1e-9}]]
-    lappend control "meas tran rwl_$label when v(rwl$row)=$half rise=1 from=$from"
-    lappend control "meas tran q_$label when v(q)=$half $edge=1 from=$from"
-    lappend control "meas tran rbl_$label find v(rbl) at=[seconds [expr {$strobe_time * 1e-9}]]"
-    lappend control "meas tran vref_$label find v(vref) at=[seconds [expr {$strobe_time * 1e-9}]]"
-    lappend control "let access_$label = (q_$label - rwl_$label) * 1e9"
-    lappend control {*}[echoes access_$label rbl_$label vref_$label]
-}
-lappend control "let supply = -99" "meas tran supply avg v(vdd)" "echo \"supply read \$&supply\""
-write_deck [file join $workdir read.spice] "puca critical column read at the nominal code" \
-    $temp $vdd $code_nom [column_netlist [sources $plan]] "v(q) v(rbl) v(vref) v(vdd) v(rwl7) v(rwl8)" [join $control \n]
+# one transistor read of the critical column, by the definition of read_access
+write_deck read [read_deck $header $netlist $vdd $temp]
 set text [run_deck read $temp $vdd]
 set access_one [value $text access_one]
 set access_zero [value $text access_zero]
@@ -264,36 +233,23 @@ set tau_code [value $text tau_code_ns]
 # a 1 needs VREF above floor + v_set. Each bound is bisected with one strobe a run.
 set vref_nom [expr {[lindex $fractions $code_nom] * $vdd}]
 
-# The latch strobed over the given intervals, Q loaded and starting at start. The strobe buffer
-# drives the 15 other latches of the macro, one instance standing for them as in the column.
-proc latch_lines {strobes start} {
-    set lines [list "vsae sae_in 0 [pwl 0 {{vdd}} $strobes]"]
-    lappend lines "xbsae sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2"
-    lappend lines "xsense vdd 0 rbl vref sae vdd 0 q puca_sense"
-    lappend lines "xbq q 0 0 vdd vdd q_load sky130_fd_sc_hd__buf_1"
-    lappend lines "xload vdd 0 vdd vref sae vdd 0 q_other puca_sense m=15"
-    if {$start} {
-        lappend lines ".nodeset v(xsense.qs)={vdd} v(xsense.qr)=0"
-    } else {
-        lappend lines ".nodeset v(xsense.qs)=0 v(xsense.qr)={vdd}"
-    }
-    return $lines
-}
-
+# Each bisection step strobes for 6 ns. The macro's strobe of 45 ns gives the same band (30.0 mV
+# for v_set at tt), and steps of up to 30 ps move it by 0.6 mV against 10 ps, where 0.1 ns moved it
+# by 13 mV.
 proc bisect {name rbl vref start low high} {
     global half
     set lines [list "vdd vdd 0 {vdd}" ".param x = 0"]
     lappend lines "vrbl rbl 0 {$rbl}" "vref vref 0 {$vref}"
-    lappend lines {*}[latch_lines [list [list 5e-9 11e-9]] $start]
+    lappend lines {*}[latch_lines [list [list 1e-9 7e-9]] $start]
     # low keeps the bound on the side where Q stays at start
     set text [block_deck $name "puca sense latch, $name" [join $lines \n] "v(q) v(vdd)" [join [list \
         "let low = $low" "let high = $high" "let step = 0" \
-        "while step < 12" \
+        "while step < 10" \
         "  let middle = (low + high) / 2" \
         "  alterparam x = \$&middle" \
         "  reset" \
-        "  tran 10p 12n" \
-        "  meas tran decision find v(q) at=11.5n" \
+        "  tran 10p 8n 0 30p" \
+        "  meas tran decision find v(q) at=7.5n" \
         "  if (decision gt $half) eq $start" \
         "    let low = middle" \
         "  else" \
@@ -343,7 +299,8 @@ set lines [list "vdd vdd 0 {vdd}"]
 lappend lines "vrbl rbl 0 pwl([join $points])"
 lappend lines "vref vref 0 $vref_nom"
 lappend lines {*}[latch_lines $strobes 0]
-set control [list "tran 10p [seconds [expr {$index * $period * 1e-9}]]"]
+# steps of up to 30 ps keep each delay within 10 ps of the run with 10 ps steps
+set control [list "tran 10p [seconds [expr {$index * $period * 1e-9}]] 0 30p"]
 set index 0
 foreach level $levels {
     set from [seconds [expr {($index * $period + $strobe_at) * 1e-9}]]

@@ -113,3 +113,55 @@ proc weakest {samples} {
     }
     list $one $zero [expr {$sum / [llength $samples]}]
 }
+
+# a plain finite number, as ngspice prints one (Tcl also takes nan and inf as doubles)
+proc finite {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
+# Reads of one label: a dict from read index to {q rbl vref low high}. A read with a missing or
+# sentinel value is left out, so that the caller counts it as missing.
+proc collect {text label} {
+    set found {}
+    foreach {line index q rbl vref low high} [regexp -all -inline -line "^read $label (\\d+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)\$" $text] {
+        set values [list $q $rbl $vref $low $high]
+        if {[lsearch -not [lmap value $values {expr {[finite $value] && $value != -99}}] 1] >= 0} {
+            continue
+        }
+        dict set found $index $values
+    }
+    return $found
+}
+
+# errors over the expected reads, and the samples {data rbl vref} of trim_margin; a missing read
+# is an error
+proc score {found reads vdd} {
+    set errors 0
+    set samples {}
+    set index 0
+    foreach read $reads {
+        set data [lindex $read 1]
+        if {![dict exists $found $index]} {
+            incr errors
+            incr index
+            continue
+        }
+        lassign [dict get $found $index] q rbl vref
+        if {($q > $vdd / 2) != $data} {
+            incr errors
+        }
+        lappend samples [list $data $rbl $vref]
+        incr index
+    }
+    return [list $errors $samples]
+}
+
+# largest move of VREF from its level at the strobe while SAE is high, over the reads found (V)
+proc kick {found} {
+    set worst 0.0
+    dict for {index values} $found {
+        lassign $values q rbl vref low high
+        set worst [expr {max($worst, $vref - $low, $high - $vref)}]
+    }
+    return $worst
+}
