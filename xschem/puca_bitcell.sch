@@ -6,7 +6,7 @@ S {}
 E {}
 T {two alike ULP halves, Q and QB cross-coupled} -120 -260 0 0 0.3 0.3 {}
 T {read port} 560 -260 0 0 0.3 0.3 {}
-T {two fingers of 1.5 um: a fresh 1 of 0.76 V at fs, 0 C leaves N9 in weak inversion, and at this width rbl still empties before the strobe} 660 -60 0 0 0.2 0.2 {}
+T {two fingers of 1.5 um: a fresh 1 of 0.82 V at fs, 0 C, 1.62 V leaves N9 in weak inversion, and at this width rbl falls to 0.05 V by the strobe (0.12 V under fifteen 0s)} 660 -60 0 0 0.2 0.2 {}
 T {drain on rbl: kept narrow, it is one of 16 on the bitline; the drain contact is shared with the next row} 660 -180 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -200 0 1 {name=p1 lab=WWL}
 C {devices/iopin.sym} -400 -160 0 1 {name=p2 lab=RWL}
