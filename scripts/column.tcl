@@ -7,7 +7,7 @@ source [file join $here common.tcl]
 
 # shared timing, in ns
 set timing [read_timing]
-foreach name {tclk tedge tsae twpulse twdata twake tcode code_nom} {
+foreach name {tclk tedge tsae twpulse twdata twake code_nom} {
     set $name [timing $timing $name]
 }
 
