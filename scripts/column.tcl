@@ -170,11 +170,12 @@ proc all_rows {} {
 
 # The production trim: all zeros written, every row read at each code after the code has
 # settled, then all ones likewise. Without mismatch the rows of the column are alike, so the bench
-# reads row 0 alone at each code unless sweep_all_rows is set. Row 0 is the first read after each
-# write, whose bitline of a 0 is the lowest of the sweep.
+# reads the first and the last row at each code unless sweep_all_rows is set. Both are needed: row
+# 0 is the first read after each write, whose bitline of a 0 is the lowest of the sweep, and at
+# sf, code 29, the reads after the first misread a 0 where the first does not.
 proc sweep_cycles {} {
-    global codes code_wait sweep_all_rows
-    set read_rows [expr {$sweep_all_rows ? [all_rows] : 0}]
+    global codes code_wait sweep_all_rows rows
+    set read_rows [expr {$sweep_all_rows ? [all_rows] : [list 0 [expr {$rows - 1}]]}]
     set cycles {}
     foreach data {0 1} {
         lappend cycles [list write [all_rows] $data]

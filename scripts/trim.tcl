@@ -8,7 +8,7 @@ set mode [lindex $argv 0]
 if {$mode ni {"" mismatch retention_1v2}} {
     fail "unknown mode '$mode'"
 }
-# TRIM_SWEEP_ROWS=all reads every row at each code, to check the sweep of one row against it
+# TRIM_SWEEP_ROWS=all reads every row at each code, to check the sweep of two rows against it
 if {[info exists env(TRIM_SWEEP_ROWS)] && $env(TRIM_SWEEP_ROWS) eq "all"} {
     set sweep_all_rows 1
 }
