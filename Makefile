@@ -27,6 +27,7 @@ generate: tools
 	tclsh scripts/gen_ref.tcl
 	tclsh scripts/gen_netlists.tcl spice
 	tclsh scripts/gen_benches.tcl
+	tclsh scripts/column.tcl
 
 # the oxide measure: its Verilog-A elements, and the instances and saves of each bench that carries it,
 # typed out from the netlists of that bench (the macro's in extract, once the array is extracted)
@@ -97,6 +98,8 @@ test: tools
 	tclsh tests/test_model.tcl
 	tclsh tests/test_standby.tcl
 	tclsh tests/test_oxide.tcl
+	tclsh tests/test_decks.tcl
+	tclsh tests/test_reads.tcl
 
 check: netlist layout extract
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/"; exit 1; }

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here column.tcl]
+source [file join $here column_run.tcl]
 source [file join $here cut_column.tcl]
 source [file join $here standby_figures.tcl]
 
@@ -112,29 +112,29 @@ proc standby_deck {name title cell ports includes columns gmin} {
         }
     }
 
-    set handle [open [file join $workdir $name.spice] w]
-    puts $handle $title
-    puts $handle ".include $header"
-    puts $handle ".temp $corner_temp"
-    puts $handle ".include $netlist"
+    set deck {}
+    lappend deck $title
+    lappend deck ".include $header"
+    lappend deck ".temp $corner_temp"
+    lappend deck ".include $netlist"
     foreach path $includes {
-        puts $handle ".include $path"
+        lappend deck ".include $path"
     }
-    puts $handle ""
-    puts $handle [join $body \n]
-    puts $handle ""
-    puts $handle [join $ic \n]
-    puts $handle ""
-    puts $handle "* KLU: on the extracted array it solves each step about twice as fast as the default solver."
-    puts $handle "* Where a capacitor's current is below abstol, ngspice's truncation-error estimate allows a step of"
-    puts $handle "* sqrt(trtol) seconds at second order, 2.6 s at the default 7, which held the sleep at 25 C to 3,800"
-    puts $handle "* steps; trtol = 1e4 lifts that floor to the 100 s largest step."
-    puts $handle ".options gmin=1e-18 klu method=gear trtol=1e4"
-    puts $handle ".control"
-    puts $handle [join $control \n]
-    puts $handle ".endc"
-    puts $handle ".end"
-    close $handle
+    lappend deck ""
+    lappend deck [join $body \n]
+    lappend deck ""
+    lappend deck [join $ic \n]
+    lappend deck ""
+    lappend deck "* KLU: on the extracted array it solves each step about twice as fast as the default solver."
+    lappend deck "* Where a capacitor's current is below abstol, ngspice's truncation-error estimate allows a step of"
+    lappend deck "* sqrt(trtol) seconds at second order, 2.6 s at the default 7, which held the sleep at 25 C to 3,800"
+    lappend deck "* steps; trtol = 1e4 lifts that floor to the 100 s largest step."
+    lappend deck ".options gmin=1e-18 klu method=gear trtol=1e4"
+    lappend deck ".control"
+    lappend deck [join $control \n]
+    lappend deck ".endc"
+    lappend deck ".end"
+    write_deck $name [join $deck \n]
 
     set text [run_deck $name $corner_temp $corner_vdd]
     if {[regexp -nocase -line {^\s*(error: measure|\.?meas(ure)?\s.*failed!).*$} $text line]} {
