@@ -295,7 +295,7 @@ proc retention_sources {phase write_plan read_plan start stop offset} {
 
 # Column, read path and bench sources from a dict of intervals. Without codes in the signals the
 # code is the deck's parameter code. The other 15 latches of the macro sit on VREF when loads is set.
-proc column_netlist {signals {loads 1} {reference_supply vdd}} {
+proc column_netlist {signals {loads 1} {reference_supply vdd} {drivers 1}} {
     global rows rwl_load rbl_load
     set lines {}
     lappend lines "vdd vdd 0 {vdd}"
@@ -348,9 +348,14 @@ proc column_netlist {signals {loads 1} {reference_supply vdd}} {
     # and the read-port gates of the 15 other columns
     lappend lines "* read wordlines"
     for {set row 0} {$row < $rows} {incr row} {
-        lappend lines "vrwl$row rwl${row}_in 0 [pwl {{vdd}} 0 [dict get $signals rwl$row]]"
-        lappend lines "xbrwl$row rwl${row}_in 0 0 vdd vdd rwl${row}_b sky130_fd_sc_hd__buf_2"
-        lappend lines "xdrv$row vdd 0 vneg rwl${row}_b rwl$row puca_wldrv"
+        if {$drivers} {
+            lappend lines "vrwl$row rwl${row}_in 0 [pwl {{vdd}} 0 [dict get $signals rwl$row]]"
+            lappend lines "xbrwl$row rwl${row}_in 0 0 vdd vdd rwl${row}_b sky130_fd_sc_hd__buf_2"
+            lappend lines "xdrv$row vdd 0 vneg rwl${row}_b rwl$row puca_wldrv"
+        } else {
+            lappend lines "vrwl$row rwl${row}_drive 0 [pwl {{vneg}} {{vdd}} [dict get $signals rwl$row]]"
+            lappend lines "rrwl$row rwl${row}_drive rwl$row 300"
+        }
         lappend lines "crwl$row rwl$row 0 $rwl_load"
         lappend lines "xgate$row 0 rwl$row 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad=0 as=0 pd=0 ps=0"
     }
@@ -462,12 +467,15 @@ proc end_deck {header netlist vdd temp code} {
 
 # The mismatch deck leaves the 15 other latches out: they add as many devices as the column, and
 # their kick on VREF is measured at every corner by the trim and column_read.
+# The mismatch deck drives its read wordlines from the bench through 300 ohm, as the write wordlines
+# are, which halves its time (16.5 against 8.9 CPU-s a sample) and moves RBL at the strobe by at most 8 mV
+# against a worst margin near 490 mV; the drivers' own timing is in the trim and column_read at every corner.
 proc mismatch_deck {header netlist vdd temp code} {
     global tstart read_saves
     set plan [sequence [mismatch_cycles] $tstart]
     set control [list [transient [expr {[dict get $plan stop] + 1.0}]] [read_commands mismatch [dict get $plan reads]]]
     return [list [deck_text "puca critical column under mismatch at the nominal code" $header $netlist $temp $vdd $code \
-        [column_netlist [sources $plan] 0] $read_saves [join $control \n]] [dict get $plan reads]]
+        [column_netlist [sources $plan] 0 vdd 0] $read_saves [join $control \n]] [dict get $plan reads]]
 }
 
 # A fresh 1 written over a 0 in the cycle before, then a 0 under fifteen 1s read right after the
