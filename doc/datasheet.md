@@ -134,7 +134,7 @@ standby figures depend on them.
 | CLK high time, the write wordline pulse | tWP | at least 15 | ns | the shortest pulse of every write bench; the cell flips in 6.7 to 10.8 ns (model bench, below) |
 | Hold of A, D, WE and CE after the rising edge | tH | 1 | ns | the macro and periphery benches change their inputs 1 ns after each rising edge |
 | SLEEP falling to the first access | tWAKE | 1 | us | VREF settles from VDD with a time constant of 51 to 119 ns (model bench, below) |
-| CODE change to the next access | tCODE | 2 | us | a full-range step took 1.71 us at sf to settle within half a step |
+| CODE change to the next access | tCODE | 2 | us | several times the slowest settling of VREF to half a step after a full-range step (code_settle, electrical table) |
 | Rising edge of a write to SLEEP rising | tSW | 20 | ns | SLEEP 30 ns after the edge keeps every bit (periphery bench) |
 | Read access, far read wordline at VDD/2 to Q at VDD/2 | tACC | at most 5 | ns | specification, slow corner, 1.62 V, 0 C, extracted array |
 
@@ -210,7 +210,7 @@ The source column says which netlist the row simulates: the extracted array (wit
 schematics), the schematic, the model against a schematic read, the RTL in Icarus or the routed
 controller. The code column says at which reference code the row reads: pre-trim rows sweep every
 code, post-trim rows use the code that the trim found at 25 C and 1.7 V at that corner, and nominal
-rows use code 22, the trim code of the typical corner, at every corner. A row marked pending is listed
+rows use code 20, the trim code of the typical corner, at every corner. A row marked pending is listed
 in `signoff/pending` with its reason.
 
 <!-- begin electrical table -->
@@ -318,15 +318,15 @@ simulations on transistors; `model/tt/puca_corner.svh` holds the typical corner.
 | latch delay | A + B ln(1 V / overdrive past the band) |
 | VREF | VDD x fraction(CODE), settling exponentially with tau_code after a change and from VDD with tau_wake after sleep |
 | write | completes when the wordline pulse is at least the flip time |
-| standby | 256 times the cell leakage of the corner |
+| sleep current | VDDA: 256 times the cell leakage of the corner; VDD and VNEG: one of each periphery block in sleep at the corner, times its count in the macro |
 
 A read that the circuit would misread reads wrong in the model: a strobe before the bitline of a 1
 has crossed VREF, a code outside the window, a VREF still settling after a code change or wake, or a
 VREF under the latch's input floor. The model counts every access that breaks tWAKE, tCODE, tWP or
 tSW, and a write cut by SLEEP leaves its word unknown.
 
-The model's latch was measured with a 6 ns strobe, closer to the macro's (half the clock period) than
-the column trim bench's 1.5 ns. At 25 C and 1.7 V the model's window starts 2 to 3 codes below the
-transistor trim's (`doc/trim_sweep.md` against the trim rows) and ends at code 31 like it, except at
-sf, where the transistor trim ends at 28. The trim code that the controller finds around the model
-lies 0 to 2 codes below the transistor one (20 against 20 at sf, 21 against 22 or 23 elsewhere).
+The model's latch was measured with a 6 ns strobe and the column benches read with the macro's own,
+t_SAE after the rising edge until CLK falls. Around the model of the typical corner the trim controller
+finds the window 11 to 31 and code 21 (the typical case of the controller bench), where the transistor
+trim at tt finds 9 to 31 and code 20. The trim-sweep record (`doc/trim_sweep.md`) was made before the
+column benches took the macro's strobe.

@@ -353,6 +353,71 @@ nominal code, so t_SAE stays 4 ns, and the column benches read a 1 written over 
 The first trim took 3 min 49 s at tt and 4 min 10 s at ss. `.option bypass=1` in the trim decks and a
 precharge that is released with the wordline in read cycles brought it to 2.5 to 3.3 min.
 
+### Column benches on the macro's strobe
+The column and trim benches held SAE for 1.5 ns in a 9 ns read cycle, a strobe that the macro never uses,
+and near the latch's input floor the latch needs longer: at fs, 25 C code 12 was undecided 1.6 ns after the
+strobe and read correctly by 20 ns. Every column bench (the trim with its end read-backs and retention,
+column_mismatch, column_read and the model bench's transistor read) now runs one access per 100 ns clock,
+with the read wordline open while the clock is high, SAE from t_SAE after the rising edge until the clock
+falls, the precharge released with the wordline and back 0.5 ns after it falls, and the write data
+t_WDATA after the write wordline opens. The write wordline is open for the whole high phase, so a fresh 1
+at fs, 0 C, 1.62 V reaches 0.820 V against 0.758 V after the 15 ns pulse of before. The 15 other latches of
+the macro sit on VREF as instances, each on a bitline of its own with the wire load and the read port of a
+settled 1 that opens in every read of a 1, so their bitlines fall when the pattern reads 1. They kick VREF
+by 9 to 19 mV during the decisions (vref_kick_mv), where one instance with m=15 on a precharged bitline
+moved it by less than 1 mV. A test in `make test` fails on any m= on a subcircuit of the project in every
+deck that CI runs, including the decks that the commands write.
+
+The mismatch deck leaves the load latches out, because they add as many devices as the column and their
+kick is about 2 % of its worst margin, and drives its read wordlines from the bench through 300 ohm, as
+the write wordlines are: one sample then takes 8.9 CPU-s against 16.5, and RBL at the strobe moves by at
+most 8 mV (tt, sample 2, by hand on the deck that the command writes). The mismatch deck writes all zeros
+and all ones each in one cycle and reads every row after each: over 200 samples at tt the worst margin
+was 491.0 mV (mean 494.62, sigma 1.41) against 490.9 mV (494.65, 1.42) with a write before each read,
+per sample within -1.10 to +0.50 mV, both with the wordline drivers.
+
+The trim sweeps in the order of production in one transient, with 1 us after each code change, and reads
+rows 0 and 15 at each code. At all five corners that gave the same first, last and trim codes and the same
+holes as a sweep of all 16 rows, with the weakest levels within 1.4 mV (an all-rows sweep takes 710 to 825
+CPU-s a corner against about 140). Row 0 alone was not enough: at sf it moved the last passing code from 28
+to 29, because at code 29 rows 1 to 15 read the 0 as 1 with VREF at 1.480 V while row 0 read it right at
+1.477 V. The end read-backs read row 8 in both bounding backgrounds, which gave the same margins as rows
+0, 7, 8 and 15 within 0.02 codes at tt and fs. Decks run with KLU, device bypass and a largest step of
+10 ns; at tt a 2 ns and a 10 ns step gave the same read bitline, access time and kick, and code_settle
+within 0.2 ns.
+
+### The trim on the macro's strobe
+`signoff sim signoff/puca.toml trim --corner C` (schematic), with the weakest levels over the four end
+read-backs, all at 1.62 V and 0 C:
+
+| Corner | First, last | Code | Window | Holes | Ends errors | trim_margin (codes) | Weakest 1 (V) | Weakest 0 (V) | VREF kick (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 9, 31 | 20 | 23 | 0 | 0 | 13.02 | 0.000 | 1.580 | 15.8 |
+| ss | 10, 31 | 20 | 22 | 0 | 0 | 12.96 | 0.019 | 1.577 | 13.1 |
+| ff | 8, 31 | 19 | 24 | 0 | 0 | 14.10 | 0.000 | 1.585 | 18.7 |
+| fs | 10, 31 | 20 | 22 | 0 | 0 | 12.96 | 0.124 | 1.579 | 15.2 |
+| sf | 0, 28 | 14 | 29 | 0 | 0 | 18.02 | 0.000 | 1.585 | 16.1 |
+
+With the strobe held for 45 ns the latch resolves a 1 down to code 9 at tt (14 with the 1.5 ns strobe) and
+down to code 0 at sf. The last passing code is the top of the string at tt, ss, ff and fs; at sf it is 28,
+set by zeros misread with VREF 244 mV under their bitline. The window is therefore clipped at its top, and
+at sf also at its bottom, so the margin row (trim_margin, now at least 2 codes) and not the edges carries
+the figure. The trim code at tt is 20, and the nominal code of the timing include follows it (it was 22).
+The fresh 1 at fs, 0 C, 1.62 V leaves N9 in weak inversion: RBL falls to 0.049 V by the strobe
+(column_read.rbl_one), or 0.124 V for a 1 written under fifteen 0s (end read-back), and the note beside
+N9 says so.
+
+### Failures on the way to the macro's strobe
+- The model bench's latch bisection gave a band of 42.7 mV with steps of up to 0.1 ns, and no band with
+  1 ns, against 30.0 mV with 10 ps steps: a StrongARM near balance resolves within the solver's step. The
+  latch decks take steps of at most 30 ps (29.4 mV at tt), and every latch delay lies within 10 ps of the
+  10 ps run.
+- A 500 ns wait after a code change left VREF 9.4 mV short in the middle of the string, where the tap
+  impedance is highest, so the sweep waits 1 us (at most 1.9 mV short).
+- Tcl's `string is double` accepts `nan`, so a garbled read counted as a read. The read parser takes plain
+  numbers only, with a test.
+- ngspice takes `//` in a line as the start of a comment, so an include path that contains it is cut short.
+
 ## Control and drivers
 
 ### Precharge overlapping the read wordline
@@ -851,6 +916,10 @@ CPU-minutes for one fault. At 25 C the bitline of a fresh 1 is near VSS at the s
 string units above the top tap of the reference out instead. It moves VREF of every code, which the
 model bench extracts, and `signoff sim signoff/puca.toml trim --corner tt` on a patched copy found the
 window 13 to 29 and code 21, so trim_code_nominal missed by one code.
+
+The trim of the patched copy was the fault's row until the column benches took the macro's strobe. It
+now aims at vref_nominal, VREF at the nominal code after the wake against its tap, which the patched
+string (36 units) moves by 1.46 code steps at tt in one column_read run.
 
 ### Trim controller through the flow
 The controller has 79 flip-flops and 588 cells without fill and taps (5,279 um2 at 25 % utilisation).
