@@ -447,35 +447,39 @@ proc transient {stop} {
     return "tran 1n [seconds [expr {$stop * 1e-9}]] 0 [seconds [expr {$tmax * 1e-9}]]"
 }
 
+# a deck of one plan of cycles, with a line for each of its reads
+proc plan_deck {title header netlist temp vdd code plan label body} {
+    global read_saves
+    set control [list [transient [expr {[dict get $plan stop] + 1.0}]] [read_commands $label [dict get $plan reads]]]
+    return [list [deck_text $title $header $netlist $temp $vdd $code $body $read_saves [join $control \n]] \
+        [dict get $plan reads]]
+}
+
 # the trim sweep at 25 C and 1.7 V, every code in one transient
 proc sweep_deck {header netlist} {
-    global tstart trim_temp trim_vdd read_saves
+    global tstart trim_temp trim_vdd
     set plan [sequence [sweep_cycles] $tstart 0]
-    set control [list [transient [expr {[dict get $plan stop] + 1.0}]] [read_commands code [dict get $plan reads]]]
-    return [list [deck_text "puca critical column trim sweep" $header $netlist $trim_temp $trim_vdd 0 \
-        [column_netlist [sources $plan]] $read_saves [join $control \n]] [dict get $plan reads]]
+    return [plan_deck "puca critical column trim sweep" $header $netlist $trim_temp $trim_vdd 0 $plan code \
+        [column_netlist [sources $plan]]]
 }
 
 # read-back of the bounding backgrounds with the trim code at one end of supply and temperature
 proc end_deck {header netlist vdd temp code} {
-    global tstart read_saves
+    global tstart
     set plan [sequence [bounding_cycles] $tstart]
-    set control [list [transient [expr {[dict get $plan stop] + 1.0}]] [read_commands end [dict get $plan reads]]]
-    return [list [deck_text "puca critical column read-back at $vdd V, $temp C" $header $netlist $temp $vdd $code \
-        [column_netlist [sources $plan]] $read_saves [join $control \n]] [dict get $plan reads]]
+    return [plan_deck "puca critical column read-back at $vdd V, $temp C" $header $netlist $temp $vdd $code $plan end \
+        [column_netlist [sources $plan]]]
 }
 
 # The mismatch deck leaves the 15 other latches out: they add as many devices as the column, and
-# their kick on VREF is measured at every corner by the trim and column_read.
-# The mismatch deck drives its read wordlines from the bench through 300 ohm, as the write wordlines
-# are, which halves its time (16.5 against 8.9 CPU-s a sample) and moves RBL at the strobe by at most 8 mV
-# against a worst margin near 490 mV; the drivers' own timing is in the trim and column_read at every corner.
+# their kick on VREF is measured at every corner by the trim and column_read. Its read wordlines are
+# driven from the bench through 300 ohm, as the write wordlines are, which halves its time (8.9 against
+# 16.5 CPU-s a sample) and moves RBL at the strobe by at most 8 mV against a worst margin near 490 mV.
 proc mismatch_deck {header netlist vdd temp code} {
-    global tstart read_saves
+    global tstart
     set plan [sequence [mismatch_cycles] $tstart]
-    set control [list [transient [expr {[dict get $plan stop] + 1.0}]] [read_commands mismatch [dict get $plan reads]]]
-    return [list [deck_text "puca critical column under mismatch at the nominal code" $header $netlist $temp $vdd $code \
-        [column_netlist [sources $plan] 0 vdd 0] $read_saves [join $control \n]] [dict get $plan reads]]
+    return [plan_deck "puca critical column under mismatch at the nominal code" $header $netlist $temp $vdd $code \
+        $plan mismatch [column_netlist [sources $plan] 0 vdd 0]]
 }
 
 # A fresh 1 written over a 0 in the cycle before, then a 0 under fifteen 1s read right after the

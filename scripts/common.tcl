@@ -38,12 +38,20 @@ proc seconds {value} {
     return [format %.15g $value]
 }
 
-proc read_file {path} {
+# a file's text, or an error
+proc read_text {path} {
     if {[catch {open $path} handle]} {
-        fail "cannot read $path"
+        error "cannot read $path"
     }
     set text [read $handle]
     close $handle
+    return $text
+}
+
+proc read_file {path} {
+    if {[catch {read_text $path} text]} {
+        fail $text
+    }
     return $text
 }
 

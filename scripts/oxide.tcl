@@ -46,21 +46,12 @@ set terminal_names {
     junction {anode cathode}
 }
 
-proc text_of {path} {
-    if {[catch {open $path} handle]} {
-        error "cannot read $path"
-    }
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # netlist reading
 
 # lines of a netlist, lower case, continuations joined and comments dropped; a top deck starts
 # with its title
 proc netlist_lines {path title} {
-    set raws [split [text_of $path] \n]
+    set raws [split [read_text $path] \n]
     if {$title} {
         set raws [lrange $raws 1 end]
     }
@@ -498,7 +489,7 @@ proc oxide_measure {deck libraries prefix} {
 
 # one file of the measure's control lines: plot name, group -> {peak time index}, spread {peak time}
 proc read_peaks {path} {
-    set lines [split [string trim [text_of $path]] \n]
+    set lines [split [string trim [read_text $path]] \n]
     if {![regexp {^oxide (\S+)$} [lindex $lines 0] -> plot]} {
         error "$path: no plot name on its first line"
     }

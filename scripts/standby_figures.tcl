@@ -77,17 +77,22 @@ proc pin_currents {lines sources key index} {
     return $pins
 }
 
-# largest relative change in percent of the array current and the sum, from one set of pins to another
-proc shift_pct {from to} {
+# largest relative change in percent of the named figures, from REFERENCE to OTHER
+proc worst_change_pct {reference other names} {
     set worst 0.0
-    foreach name {VDDA sum} {
-        set reference [dict get $from $name]
-        if {$reference == 0} {
+    foreach name $names {
+        set base [dict get $reference $name]
+        if {$base == 0} {
             error "no $name current"
         }
-        set worst [expr {max($worst, 100.0 * abs([dict get $to $name] / $reference - 1))}]
+        set worst [expr {max($worst, 100.0 * abs([dict get $other $name] / $base - 1))}]
     }
     return $worst
+}
+
+# largest relative change of the array current and the sum, from one set of pins to another
+proc shift_pct {from to} {
+    return [worst_change_pct $from $to {VDDA sum}]
 }
 
 # A cell is lost when the node written high does not stand a quarter of the supply above the
@@ -182,15 +187,7 @@ proc standby_figures {runs gmin} {
     return $figures
 }
 
-# largest relative difference in percent of the array current and the sum, column against whole
+# largest relative difference of the array current and the sum, column against whole
 proc column_error_pct {whole column} {
-    set worst 0.0
-    foreach name {array_current sleep_current} {
-        set reference [dict get $whole $name]
-        if {$reference == 0} {
-            error "no $name of the whole macro"
-        }
-        set worst [expr {max($worst, 100.0 * abs([dict get $column $name] / $reference - 1))}]
-    }
-    return $worst
+    return [worst_change_pct $whole $column {array_current sleep_current}]
 }

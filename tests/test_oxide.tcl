@@ -58,7 +58,7 @@ if {[catch {exec openvaf [file join $here .. benches include oxide.va] -o $osdi 
     set deck [file join $scratch run.sp]
     # the case with the measure's instances and peaks around its own transient
     set handle [open $deck w]
-    puts $handle [string trim [regsub {\.end\s*$} [text_of $known] ""]]
+    puts $handle [string trim [regsub {\.end\s*$} [read_text $known] ""]]
     puts $handle ".include oxide.spice\n.options method=gear"
     puts $handle ".control\nset num_threads=1\nset numdgt=10\npre_osdi $osdi\ntran 10p 10n 0 10p\n.endc"
     puts $handle ".include oxide.control\n.end"
