@@ -1,5 +1,3 @@
-# runs the decks of the critical column for the commands of signoff, in $SIGNOFF_DIR
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here column.tcl]
 source [file join $here trim_window.tcl]

@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
-# Cuts one column out of an array netlist: the column's cells, bitlines and bitline wires, with the
-# rows, VDDA and VSS, which every column shares, keeping their own loads whole.
-# Usage: tclsh scripts/cut_column.tcl NETLIST CELL COLUMN OUT writes CELL_column to OUT
+# usage: tclsh scripts/cut_column.tcl NETLIST CELL COLUMN OUT writes CELL_column to OUT
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 

@@ -1,9 +1,5 @@
 #!/usr/bin/env tclsh
-# Writes Magic's extraction of the array in the form that the benches simulate. Fingers that Magic
-# extracts as separate devices on the same four nets become one device of nf fingers, as in the
-# schematic, and every coupling capacitor is moved to ground at both of its nets, with the
-# capacitance of each net summed into one capacitor. Nets and device sizes are unchanged.
-# Usage: tclsh scripts/reduce_extraction.tcl EXTRACTED.spice OUT.spice GROUND
+# usage: tclsh scripts/reduce_extraction.tcl EXTRACTED.spice OUT.spice GROUND
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 

@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/strobe_search.tcl OUT
-# The earliest strobe that reads both cases of the read_access bench at ss, by bisection between 0
-# and t_SAE: information on the margin of t_SAE, kept out of sign-off because no row reads it.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 

@@ -1,8 +1,6 @@
 #!/usr/bin/env tclsh
-# No deck that CI runs may carry m= on a subcircuit of the project: the decks in benches/, the
-# decks that the column commands write (typed out here without a simulation), and the instance
-# lines quoted in the scripts. Known answers of the check are in tests/cases/multiplier_*.spice,
-# each with the instances it must find on its "* expect" line.
+# known answers of the m= check are in tests/cases/multiplier_*.spice, each with the instances that it
+# must find on its "* expect" line
 
 set tests [file dirname [file normalize [info script]]]
 source [file join $tests check.tcl]

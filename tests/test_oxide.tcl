@@ -1,8 +1,4 @@
 #!/usr/bin/env tclsh
-# The oxide measure flattens a bench to the terminals of each device, measures every distinct net
-# pair in ngspice and names the worst device of each kind. Checked here: the flattening of a small
-# netlist, a simulated waveform with a known answer, the choice of the worst in both orders, the
-# change between two plots, and garbled or missing inputs, which must fail.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here check.tcl]

@@ -1,8 +1,4 @@
 #!/usr/bin/env tclsh
-# The column cut keeps one column's elements with the shared rows and drops the others; an element
-# that joins two columns, a net of no column, a garbled line or a cell cut short must fail. The
-# standby figures come from echoed lines with known answers, in both orders where a worst is picked;
-# garbled or missing lines must fail.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here check.tcl]
