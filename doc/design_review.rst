@@ -399,8 +399,10 @@ while the array was drawn and the model was built, which are entered here from R
      - serious
      - A measured table first, then shorter benches: no idle cycle in the macro bench and its inverse
        read once, after the wake; the strobe bisection outside CI (``make strobe-search``); faults on
-       short rows; the mismatch column written in one cycle. CI prints the budget over both
-       configurations.
+       short rows; the mismatch column written in one cycle with its read wordlines driven from the
+       bench. CI prints the budget over both configurations. Open: the CI run of 6d83519 took 193.3
+       CPU-minutes, with about 50 added by the per-device oxide measure, the macro's strobe in every
+       column bench and the whole-macro standby.
      - CI's table of every bench and the budget line; ``ci_budget`` in the pending list until met
    * - R50
      - read_access_extracted was pending as a fault of the tool, but signoff holds a row to the schematic

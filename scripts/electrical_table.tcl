@@ -124,18 +124,29 @@ foreach config {puca puca_array} {
         set cells {}
         set missed 0
         set overall ""
+        set overall_badness ""
         set overall_corner "-"
+        set corner_values {}
         foreach corner $corners {
             if {![dict exists $worst $corner]} {
                 lappend cells "-"
                 continue
             }
             set value [dict get $worst $corner]
-            set lower [expr {$min ne "" && $max eq ""}]
-            if {$overall eq "" || ($lower ? $value < $overall : $value > $overall)} {
+            # a row bounded on both sides is worst farthest from the middle of its band
+            if {$min ne "" && $max ne ""} {
+                set badness [expr {abs($value - ($min + $max) / 2.0)}]
+            } elseif {$min ne ""} {
+                set badness [expr {-$value}]
+            } else {
+                set badness $value
+            }
+            if {$overall eq "" || $badness > $overall_badness} {
                 set overall $value
+                set overall_badness $badness
                 set overall_corner $corner
             }
+            lappend corner_values $value
             if {($min ne "" && $value < $min) || ($max ne "" && $value > $max)} {
                 set missed 1
             }
@@ -162,6 +173,9 @@ foreach config {puca puca_array} {
         set source [expr {[dict exists $sources $name] ? [dict get $sources $name] : "schematic"}]
         set code [expr {[dict exists $trim_state $name] ? [dict get $trim_state $name] : "-"}]
         lappend lines "| $name: [dict get $row about] | $limit | [join $cells { | }] | [dict get $row unit] | [dict get $source_names $source] | $code | $state |"
+        if {[llength $corner_values] > 1 && [llength [lsort -unique -real $corner_values]] == 1} {
+            set overall_corner "every corner"
+        }
         set shown [expr {$overall eq "" ? "-" : "[format %.4g $overall] [dict get $row unit]"}]
         lappend results "| $name | $limit [dict get $row unit] | $shown | $overall_corner | [dict get $source_names $source] | $state |"
     }

@@ -41,9 +41,73 @@ transistor read of the critical column, and every other circuit figure comes fro
 marked pending stands in `signoff/pending` with its reason; a stretch row gates nothing.
 
 <!-- begin results table -->
+<!-- written by scripts/electrical_table.tcl from the sign-off runs of CI on a clean clone of commit 6d83519, 2026-12-25; do not edit -->
+| Row | Limit | Worst | Corner | Source | State |
+|---|---|---|---|---|---|
+| array_standby | at most 20 nA | 10.88 nA | ff | extracted array | met |
+| trim_window | at least 6 codes | 22 codes | ss | schematic | met |
+| post_trim_ends | at most 0 bits | 0 bits | every corner | schematic | met |
+| post_trim_mismatch | at most 0 bits | 0 bits | tt | schematic | met |
+| read_access | at most 5 ns | 3.465 ns | ss | extracted array | met |
+| hold_margin | at least 300 mV | 429.7 mV | tt | schematic | met |
+| write_margin | at least 400 mV | 671.8 mV | ss | schematic | met |
+| supply_current | at most 100 uA | 37.93 uA | tt | extracted array | met |
+| function_typical | at most 0 bits | 0 bits | tt | extracted array | met |
+| function | at most 0 bits | 0 bits | every corner | extracted array | met |
+| model_access | at most 15 % | 8.698 % | sf | model and schematic | met |
+| controller_bench | at most 0 checks | 0 checks | tt | RTL in Icarus | met |
+| controller_reset | at most 0 bits | 0 bits | tt | RTL in Icarus | met |
+| controller_setup | at least 0 ns | 74.37 ns | tt | routed layout | met |
+| controller_hold | at least 0 ns | 0.175 ns | tt | routed layout | met |
+| controller_routing | at most 0 violations | 0 violations | tt | routed layout | met |
+| standby_typical | at most 1 nA | 0.08922 nA | tt | extracted array | met (stretch) |
+| retention_1v2 | at most 0 bits | 0 bits | tt | schematic | met (stretch) |
+| stored_one | at least 0.9 VDDA | 0.9259 VDDA | sf | schematic | met |
+| stored_zero | at most 0.1 VDDA | 0.06472 VDDA | sf | schematic | met |
+| stored_levels_settled | at most 5 mV | 0.1227 mV | sf | schematic | met |
+| stored_levels_gmin | at most 5 mV | 0.24 mV | sf | schematic | met |
+| cell_kept_hot | at most 0 cells | 0 cells | every corner | schematic | met |
+| cell_kept_cold | at most 0 cells | 0 cells | every corner | schematic | met |
+| write_disturb | at most 0 cells | 0 cells | every corner | schematic | met |
+| unselected_wordlines | at most 0 mV | -173 mV | ff | extracted array | met |
+| late_inputs_and_sleep | at most 0 bits | 0 bits | every corner | schematic | met |
+| late_inputs_and_sleep_cells | at most 0 bits | 0 bits | every corner | schematic | met |
+| oxide_peak | at most 1.98 V | 2.178 V | sf | schematic | missed, pending |
+| oxide_step | at most 2 mV | 48.87 mV | ff | schematic | missed, pending |
+| code_settle | at most 2000 ns | 288.5 ns | ss | schematic | met |
+| vref_nominal | -0.5 to 0.5 codes | 0.2871 codes | ss | schematic | met |
+| trim_holes | at most 0 codes | 0 codes | every corner | schematic | met |
+| trim_code_nominal | exactly 0 codes | 0 codes | tt | schematic | met |
+| trim_margin | at least 2 codes | 12.96 codes | ss | schematic | met |
+| retention_long | at most 0 bits | 0 bits | every corner | schematic | met |
+| write_margin_typical | at least 400 mV | 867.3 mV | tt | schematic | met |
+| standby_settled | at most 1 % | 0.04196 % | tt | extracted array | met |
+| standby_cells_kept | at most 0 cells | 0 cells | every corner | extracted array | met |
+| standby_latches | at most 0 latches | 0 latches | every corner | extracted array | met |
+| standby_gmin | at most 1 % | 0.09078 % | tt | extracted array | met |
+| standby_sleep | at most 40 nA | 7517 nA | ff | extracted array | missed, pending |
+| standby_sleep_typical | at most 1 nA | 19.81 nA | tt | extracted array | missed, pending |
+| standby_column | at most 2 % | 0.02988 % | ff | extracted array | met |
+| oxide_peak_macro | at most 1.98 V | 2.129 V | ff | extracted array | missed, pending |
+| retention_settled | at most 5 mV | 0.55 mV | tt | schematic | met |
+| retention_1v2_settled | at most 5 mV | 0.01 mV | tt | schematic | met |
+| read_access_extracted | at most 5 ns | 3.53 ns | ss | extracted array | within the limit here, pending |
 <!-- end results table -->
 
-CI_SUMMARY
+Both configurations ended SIGNOFF OPEN in that run: every item that failed is in `signoff/pending`
+(the oxide rows, the sleep current of the macro and read_access_extracted, whose periphery is not drawn
+yet), and the four planted faults were caught. The drawn array has no DRC error in the PDK's KLayout deck
+or in Magic's full rules, and its LVS matches the schematic (3,072 devices, 24,211 um2).
+
+CI took 53 minutes of wall time for `make check` on eight cores with four runs at once, against the
+specification's aim of 30, and 193.3 CPU-minutes of ngspice with at most 15.5 GB held at once, against a
+budget of 150 CPU-minutes and 16.5 GB (`ci_budget` in the pending list). The five whole-macro runs take
+78 CPU-minutes, because the PDK's model cards are expanded for each of about 5,100 devices, and the
+per-device oxide measure at 1.78 V, 0 and 105 C, the 200 mismatch samples of the critical column at the
+macro's 100 ns clock and the trim at five corners take most of the rest; the table of every bench is in
+the design notes. On a machine 2.5 times slower per core with two cores, the same run would take about
+four hours. The commits after 6d83519 change documents, the generated tables, and three procedures that
+were made one (decks and figures unchanged, checked by `make test` and by comparing the decks written).
 
 ## Use
 

@@ -214,26 +214,26 @@ rows use code 20, the trim code of the typical corner, at every corner. A row ma
 in `signoff/pending` with its reason.
 
 <!-- begin electrical table -->
-<!-- written by scripts/electrical_table.tcl from the sign-off runs of the CI run of commit 97c56d4 (bash .ci/run on a clean clone, 2026-12-25); do not edit -->
+<!-- written by scripts/electrical_table.tcl from the sign-off runs of CI on a clean clone of commit 6d83519, 2026-12-25; do not edit -->
 | Row | Limit | tt | ss | ff | fs | sf | Unit | Source | Code | State |
 |---|---|---|---|---|---|---|---|---|---|---|
-| array_standby: Array standby current, fast corner, 1.78 V, 105 C | at most 20 | - | - | 10.87 | - | - | nA | extracted array | - | met |
-| trim_window: Pre-trim pass window of the critical column, 25 C, 1.7 V | at least 6 | 18 | 18 | 19 | 17 | 16 | codes | schematic | pre-trim | met |
+| array_standby: Array standby current, fast corner, 1.78 V, 105 C | at most 20 | - | - | 10.88 | - | - | nA | extracted array | - | met |
+| trim_window: Pre-trim pass window of the critical column, 25 C, 1.7 V | at least 6 | 23 | 22 | 24 | 22 | 29 | codes | schematic | pre-trim | met |
 | post_trim_ends: Post-trim read-back with the code found at 25 C and 1.7 V, at 1.62 and 1.78 V, 0 and 105 C | at most 0 | 0 | 0 | 0 | 0 | 0 | bits | schematic | post-trim | met |
 | post_trim_mismatch: Post-trim read-back of the critical column at the nominal code, 200 mismatch samples, typical | at most 0 | 0 (worst of 200) | - | - | - | - | bits | schematic | nominal | met |
-| read_access: Read access, read-wordline rise to latched output, slow corner, 1.62 V, 0 C, extracted column | at most 5 | - | 3.433 | - | - | - | ns | extracted array | nominal | met |
+| read_access: Read access, read-wordline rise to latched output, slow corner, 1.62 V, 0 C, extracted column | at most 5 | - | 3.465 | - | - | - | ns | extracted array | nominal | met |
 | hold_margin: Hold noise margin, worst of 200 mismatch samples, 1.62 V, 0 and 105 C, schematic | at least 300 | 429.7 (worst of 400) | - | - | - | - | mV | schematic | - | met |
 | write_margin: Write margin, VDD minus the write-wordline voltage at which the cell flips, 1.62 V, schematic | at least 400 | 838.9 (worst of 2) | 671.8 (worst of 2) | 867.3 (worst of 2) | 792.7 (worst of 2) | 892.2 (worst of 2) | mV | schematic | - | met |
-| supply_current: Supply current, alternating reads and writes at 10 MHz, reference string included, typical, 1.7 V, 25 C | at most 100 | 38.23 | - | - | - | - | uA | extracted array | nominal | met |
+| supply_current: Supply current, alternating reads and writes at 10 MHz, reference string included, typical, 1.7 V, 25 C | at most 100 | 37.93 | - | - | - | - | uA | extracted array | nominal | met |
 | function_typical: Whole macro writes and reads a checkerboard and its inverse, typical | at most 0 | 0 | - | - | - | - | bits | extracted array | nominal | met |
 | function: Whole macro writes and reads a checkerboard and its inverse, every corner | at most 0 | 0 | 0 | 0 | 0 | 0 | bits | extracted array | nominal | met |
-| model_access: Model read access time against the transistors, absolute error | at most 15 | 1.609 | 2.64 | 1.028 | 2.095 | 1.704 | % | model and schematic | nominal | met |
+| model_access: Model read access time against the transistors, absolute error | at most 15 | 2.155 | 4.417 | 2.608 | 2.242 | 8.698 | % | model and schematic | nominal | met |
 | controller_bench: Trim-search controller around the model in Icarus, failed checks | at most 0 | 0 | - | - | - | - | checks | RTL in Icarus | - | met |
 | controller_reset: Controller outputs after reset in Icarus, unknown bits | at most 0 | 0 | - | - | - | - | bits | RTL in Icarus | - | met |
 | controller_setup: Controller setup slack, worst of slow and fast corners with 5% derate | at least 0 | 74.37 | - | - | - | - | ns | routed layout | - | met |
 | controller_hold: Controller hold slack, worst of slow and fast corners with 5% derate | at least 0 | 0.175 | - | - | - | - | ns | routed layout | - | met |
 | controller_routing: Controller routed with no violation | at most 0 | 0 | - | - | - | - | violations | routed layout | - | met |
-| standby_typical: Array standby current at typical, 1.7 V, 25 C | at most 1 | - | - | - | - | - | nA | extracted array | - | not measured (stretch) |
+| standby_typical: Array standby current at typical, 1.7 V, 25 C | at most 1 | 0.08922 | - | - | - | - | nA | extracted array | - | met (stretch) |
 | retention_1v2: Retention of both patterns with VDD held at 1.2 V, read back at 1.7 V, typical, 25 C | at most 0 | 0 | - | - | - | - | bits | schematic | nominal | met (stretch) |
 | stored_one: Stored 1 of a written bitcell in sleep bias, as a share of VDDA | at least 0.9 | 0.9836 (worst of 4) | 0.9878 (worst of 4) | 0.977 (worst of 4) | 0.9901 (worst of 4) | 0.9259 (worst of 4) | VDDA | schematic | - | met |
 | stored_zero: Stored 0 of a written bitcell in sleep bias, as a share of VDDA | at most 0.1 | 0.006142 (worst of 4) | 0.04213 (worst of 4) | 0.001013 (worst of 4) | 0.0004405 (worst of 4) | 0.06472 (worst of 4) | VDDA | schematic | - | met |
@@ -245,25 +245,34 @@ in `signoff/pending` with its reason.
 | unselected_wordlines: Highest unselected wordline after any rising edge, whole macro | at most 0 | -177.4 | -182.6 | -173 | -179.9 | -179.6 | mV | extracted array | nominal | met |
 | late_inputs_and_sleep: Two rows with their periphery: inputs change 1 ns after each rising edge and SLEEP cuts a write 30 ns after its edge; bits kept | at most 0 | 0 | 0 | 0 | 0 | 0 | bits | schematic | nominal | met |
 | late_inputs_and_sleep_cells: Cells of the two rows hold the data written, through the same sequence | at most 0 | 0 | 0 | 0 | 0 | 0 | bits | schematic | nominal | met |
-| oxide_peak: Highest saved net over the lowest at any instant, control, decoder, drivers and two rows; bounds every gate and junction | at most 1.98 | 1.979 | 1.919 | 2.039 | 1.918 | 1.884 | V | schematic | nominal | missed, pending |
-| code_settle: Full-range step of CODE to VREF within half a step, no longer than the code-to-access time t_code (2 us) | at most 2000 | 238.3 | 326.3 | 182.7 | 261.3 | 255.8 | ns | schematic | nominal | met |
+| oxide_peak: Largest voltage across one device, gate to each terminal and each junction, control, decoder, drivers and two rows, 1.78 V | at most 1.98 | 2.165 (worst of 2) | 2.066 (worst of 2) | 2.167 (worst of 2) | 2.151 (worst of 2) | 2.178 (worst of 2) | V | schematic | nominal | missed, pending |
+| oxide_step: Largest change of the worst voltage across a device of each kind when every time step is halved, 1.78 V | at most 2 | - | - | 48.87 (worst of 2) | - | - | mV | schematic | nominal | missed, pending |
+| code_settle: Full-range step of CODE to VREF within half a step, no longer than the code-to-access time t_code (2 us) | at most 2000 | 208.5 | 288.5 | 158 | 230.7 | 222.9 | ns | schematic | nominal | met |
+| vref_nominal: VREF at the nominal code after the wake, less its tap of the string, VDD (string_bottom + code_nom) / string_units, in code steps | -0.5 to 0.5 | 0.03344 | 0.2871 | 0.02411 | 0.03418 | 0.04255 | codes | schematic | - | met |
 | trim_holes: Failing codes between the first and last passing codes of the trim, 25 C, 1.7 V | at most 0 | 0 | 0 | 0 | 0 | 0 | codes | schematic | pre-trim | met |
 | trim_code_nominal: Trim code found at typical, less the nominal code of the timing include | exactly 0 | 0 | - | - | - | - | codes | schematic | pre-trim | met |
-| trim_margin: VREF at the trim code against the bitlines of the weakest 1 and the weakest 0 at the strobe, worst end read-back, bounding backgrounds | at least 1 | 11.04 | 9.38 | 11.13 | 4.49 | 13.16 | codes | schematic | post-trim | met |
+| trim_margin: VREF at the trim code against the bitlines of the weakest 1 and the weakest 0 at the strobe, worst end read-back, bounding backgrounds | at least 2 | 13.02 | 12.96 | 14.1 | 12.96 | 18.02 | codes | schematic | post-trim | met |
 | retention_long: Column written with alternating rows, 1e4 s in sleep bias at 1.78 V, 105 C and at 1.62 V, 0 C, read after the wake at the trim code | at most 0 | 0 | 0 | 0 | 0 | 0 | bits | schematic | post-trim | met |
-| standby_settled: Array standby current at the last point against the point at half the 1e4 s transient | at most 1 | - | - | - | - | - | % | extracted array | - | not measured, pending |
-| standby_cells_kept: Cells of the standby array that lost their state or left the rails after 1e4 s of sleep | at most 0 | - | - | - | - | - | cells | extracted array | - | not measured, pending |
-| oxide_peak_macro: Highest saved net over the lowest at any instant, whole macro; bounds every gate and junction | at most 1.98 | 1.979 | 1.909 | 2.039 | 1.918 | 1.884 | V | extracted array | nominal | missed, pending |
-| retention_settled: Critical column after 1e4 s of sleep bias, hot and cold: largest change of a storage node from 5e3 to 1e4 s or excursion outside the rails | at most 5 | 0.44 | 0.21 | 0.88 | 0.08 | 0.21 | mV | schematic | post-trim | met |
+| write_margin_typical: Write margin at typical, 1.62 V, 105 C, schematic | at least 400 | 867.3 | - | - | - | - | mV | schematic | - | met |
+| standby_settled: Array current and sleep current (VDD + VDDA + VNEG) at the last point against the point at half the 1e4 s of sleep | at most 1 | 0.04196 | - | 0.001839 | - | - | % | extracted array | - | met |
+| standby_cells_kept: Cells that lost their state or left the rails after 1e4 s of sleep, whole array at ff, critical column at tt | at most 0 | 0 | - | 0 | - | - | cells | extracted array | - | met |
+| standby_latches: Output latches not held at the rails in the state set before the sleep, after 1e4 s of sleep | at most 0 | 0 | - | 0 | - | - | latches | extracted array | - | met |
+| standby_gmin: Array current and sleep current moved by gmin 1e-19 against 1e-18 | at most 1 | 0.09078 | - | 0 | - | - | % | extracted array | - | met |
+| standby_sleep: Macro sleep current, VDD + VDDA + VNEG, fast corner, 1.78 V, 105 C, whole macro | at most 40 | - | - | 7517 | - | - | nA | extracted array | - | missed, pending |
+| standby_sleep_typical: Macro sleep current, VDD + VDDA + VNEG, typical, 1.7 V, 25 C, from the critical column | at most 1 | 19.81 | - | - | - | - | nA | extracted array | - | missed, pending |
+| standby_column: Critical column scaled to the macro against the whole macro, array current and sleep current, fast corner | at most 2 | - | - | 0.02988 | - | - | % | extracted array | - | met |
+| oxide_peak_macro: Largest voltage across one device, gate to each terminal and each junction, whole macro | at most 1.98 | 2.031 | 2 | 2.129 | 1.955 | 1.956 | V | extracted array | nominal | missed, pending |
+| retention_settled: Critical column after 1e4 s of sleep bias, hot and cold: largest change of a storage node from 5e3 to 1e4 s or excursion outside the rails | at most 5 | 0.55 | 0.29 | 0.17 | 0.02 | 0.29 | mV | schematic | post-trim | met |
 | retention_1v2_settled: Critical column after 1e4 s with the supplies at 1.2 V: largest change of a storage node from 5e3 to 1e4 s or excursion outside the rails | at most 5 | 0.01 | - | - | - | - | mV | schematic | nominal | met |
-| read_access_extracted: Read access, read-wordline rise to latched output, slow corner, 1.62 V, 0 C, extracted critical column of the drawn array | at most 5 | - | 3.419 | - | - | - | ns | extracted array | nominal | within the limit here, pending |
+| read_access_extracted: Read access, read-wordline rise to latched output, slow corner, 1.62 V, 0 C, extracted critical column of the drawn array | at most 5 | - | 3.53 | - | - | - | ns | extracted array | nominal | within the limit here, pending |
 
 | Model figure | tt | ss | ff | fs | sf | Unit |
 |---|---|---|---|---|---|---|
-| Read access, one transistor read of the critical column | 3.921 | 3.585 | 4.178 | 4.154 | 3.633 | ns |
-| Read access of the model | 3.858 | 3.49 | 4.135 | 4.067 | 3.571 | ns |
-| Model against transistors | 1.609 | 2.64 | 1.028 | 2.095 | 1.704 | % |
+| Read access, one transistor read of the critical column | 3.977 | 3.709 | 4.264 | 4.219 | 3.935 | ns |
+| Read access of the model | 3.891 | 3.545 | 4.153 | 4.124 | 3.593 | ns |
+| Model against transistors | 2.155 | 4.417 | 2.608 | 2.242 | 8.698 | % |
 | Array standby current of the model (256 cells) | 0.0893 | 0.0078 | 10.76 | 0.0479 | 10.69 | nA |
+| Sleep current of the model, VDD + VDDA + VNEG | 19.81 | 913.9 | 7517 | 25.11 | 274.4 | nA |
 | CLK to far read wordline at VDD/2 | 1.701 | 2.272 | 1.331 | 1.57 | 2.021 | ns |
 | Write wordline to the cell flipped | 6.895 | 7.798 | 6.686 | 10.78 | 6.861 | ns |
 | Read-stack current, a freshly written 1 | 106.5 | 28.67 | 262.3 | 15.68 | 154.3 | uA |
@@ -271,15 +280,17 @@ in `signoff/pending` with its reason.
 | Read bitline capacitance | 42.66 | 43.17 | 42.33 | 43.47 | 42.2 | fF |
 | Leakage on the bitline of a 0, 15 ones beside it | 4.768 | 5.459 | 4.479 | 5.115 | 5.47 | nA |
 | Step of the bitline of a 0 as its wordline opens | 39.87 | 37.1 | 42.77 | 38.55 | 35.18 | mV |
-| Latch band, VREF - RBL for a 1 | 29.99 | 21.13 | 40.25 | 20.03 | 34.02 | mV |
-| Latch band, RBL - VREF for a 0 | 31.75 | 22.23 | 43.25 | 21.06 | 36.37 | mV |
-| Latch input floor | 0.6334 | 0.6906 | 0.5449 | 0.7055 | 0.5321 | V |
-| Latch delay at 1 V of overdrive | 0.5402 | 0.7233 | 0.4533 | 0.6057 | 0.5703 | ns |
-| Latch delay per e-fold of overdrive | 0.0245 | 0.0415 | 0.0169 | 0.0323 | 0.0259 | ns |
+| Latch band, VREF - RBL for a 1 | 24.46 | 16.85 | 32.67 | 15.97 | 27.98 | mV |
+| Latch band, RBL - VREF for a 0 | 25.93 | 17.43 | 34.13 | 16.55 | 29.74 | mV |
+| Latch input floor | 0.6388 | 0.6943 | 0.5523 | 0.7094 | 0.5376 | V |
+| Latch delay at 1 V of overdrive | 0.5678 | 0.7595 | 0.4737 | 0.6447 | 0.5931 | ns |
+| Latch delay per e-fold of overdrive | 0.0267 | 0.0492 | 0.0171 | 0.0404 | 0.0275 | ns |
 | VREF time constant after a CODE step | 75.95 | 123.6 | 46.36 | 81.6 | 79 | ns |
 | VREF time constant after wake | 77.42 | 118.9 | 51.08 | 91 | 79.38 | ns |
 | Reference string current | 14.24 | 12.19 | 16.57 | 13.71 | 13 | uA |
 | Cell leakage in sleep bias | 0.3489 | 0.0303 | 42.02 | 0.1871 | 41.78 | pA |
+| Sleep current of VDD, from one of each periphery block | 19.09 | 913.7 | 7025 | 22.58 | 252.6 | nA |
+| Sleep current of VNEG, from one wordline driver | 0.6377 | 0.12 | 480.9 | 2.485 | 11.12 | nA |
 <!-- end electrical table -->
 
 The second table is printed by the model bench at each corner: the block figures that it simulates and

@@ -1159,3 +1159,40 @@ its fault (4 s) and the flow (148 s) run no ngspice and are printed by wall time
 and the trim took 7 and 6 CPU-minutes more than in the run of f585067 with the same decks, which puts
 the spread between two runs of this machine at about 10 %. The budget stays unmet and is in the pending
 list.
+
+### CPU time and memory on the macro's own timing
+`bash .ci/run` on a clean clone of commit 6d83519 took 53 minutes of wall time for `make check` with four
+runs at once, 193.3 CPU-minutes of ngspice (192.4 for `puca.toml`, 0.9 for `puca_array.toml`) and at most
+15.5 GB in ngspice runs at once. By bench, summed over corners, conditions, samples and faults:
+
+| Bench | Runs | CPU (s) | Peak memory of one run (MB) |
+|---|---|---|---|
+| macro (extracted array) | 5 | 4691 | 3967 |
+| column_mismatch | 200 | 1831 | 356 |
+| periphery | 15 | 1221 | 1388 |
+| trim | 55 | 1165 | 873 |
+| hold_margin | 400 | 510 | 36 |
+| periphery_step | 2 | 434 | 1391 |
+| standby (extracted array) | 5 | 399 | 3757 |
+| model | 60 | 372 | 871 |
+| write_margin | 10 | 319 | 59 |
+| active_current (extracted array) | 1 | 163 | 3914 |
+| column_read | 5 | 121 | 871 |
+| fault on vref_nominal (reference) | 5 | 120 | 871 |
+| stored_levels | 25 | 90 | 57 |
+| read_access (extracted array) | 1 | 52 | 2826 |
+| read_access in puca_array.toml (extracted array) | 1 | 52 | 2826 |
+| retention (1.2 V) | 3 | 27 | 871 |
+| fault on write_margin_typical (bitcell) | 1 | 26 | 59 |
+| write_disturb | 5 | 5 | 42 |
+
+Against the run of 97c56d4 (281.9 CPU-minutes), the cuts were: the macro bench without idle cycles and
+with its inverse read once (5965 to 4691 CPU-s), the strobe bisection out of CI (`make strobe-search`), the
+mismatch column written in one cycle and its read wordlines driven from the bench (4200 to 1831), the trim
+sweep in one transient reading two rows a code (2733 to 1165, with 15 load latches as instances), the two
+faults on rows of one or five short runs (701 to 146), and the active current averaged over three pairs
+(287 to 163). What was added takes about 50 CPU-minutes: the per-device oxide measure at 1.78 V, 0 and
+105 C with its step check (1655), every column bench on the macro's 100 ns clock, and the standby bench on
+the whole macro with its cut columns. The budget of 150 CPU-minutes is not met, and stays in the pending
+list; the largest remaining items are the whole-macro runs, set by the number of devices, and the
+periphery runs at trtol 1, which the overshoot figures need.
