@@ -32,6 +32,7 @@ proc storage {row column node} {
 set edge_column $critical_column
 set inner_column [expr {$critical_column > 0 ? $critical_column - 1 : 1}]
 set wires_text [read_file [file join $root spice puca_wires.spice]]
+set top_text [read_file [file join $root spice puca.spice]]
 set cuts [dict create puca_array $array_ports puca_wires [lindex [find_cell $wires_text puca_wires] 0]]
 foreach {kind column} [list edge $edge_column inner $inner_column] {
     if {[catch {
@@ -39,7 +40,7 @@ foreach {kind column} [list edge $edge_column inner $inner_column] {
         foreach {cell text} [list puca_array $cells_text puca_wires $wires_text] {
             lappend column_text [lindex [cut_column $text $cell $column] 1]
         }
-        lassign [column_top [read_file [file join $root spice puca.spice]] puca $column $cuts] ports($kind) top
+        lassign [column_top $top_text puca $column $cuts] ports($kind) top
         lappend column_text $top
     } message]} {
         fail "column cut: $message"
@@ -49,7 +50,7 @@ foreach {kind column} [list edge $edge_column inner $inner_column] {
     puts $handle [join $column_text \n]
     close $handle
 }
-set macro_ports [lindex [find_cell [read_file [file join $root spice puca.spice]] puca] 0]
+set macro_ports [lindex [find_cell $top_text puca] 0]
 
 # Sleep with every input static: SLEEP high, the clock stopped low, no access, the code held at
 # the nominal code. The cells hold a checkerboard and the latches their state, both set by .ic,
