@@ -91,7 +91,7 @@ trim-sweep: netlist
 strobe-search: netlist extract
 	tclsh scripts/strobe_search.tcl build/strobe
 
-test: tools
+test: netlist
 	tclsh tests/test_trim_window.tcl
 	tclsh tests/test_ci_times.tcl
 	tclsh tests/test_reduce_extraction.tcl
@@ -100,6 +100,7 @@ test: tools
 	tclsh tests/test_oxide.tcl
 	tclsh tests/test_decks.tcl
 	tclsh tests/test_reads.tcl
+	tclsh tests/test_strobe.tcl
 
 check: netlist layout extract
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/"; exit 1; }

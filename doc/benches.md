@@ -83,4 +83,4 @@ of the macro on VREF as instances on bitlines that fall in every read of a 1.
 |---|---|---|
 | `make strobe-search` | the read_access deck at ss, then a bisection of the strobe between 0 and t_SAE for the earliest that reads both cases | printed: strobe_min_ns and access_at_min_ns |
 | `make trim-sweep` | the model bench at every corner at 25 C and 1.7 V and at 1.62 and 1.78 V, 0 and 105 C, then the trim controller around the model of each | `doc/trim_sweep.md` |
-| `make test` | the project's own tests: trim window and margin, the scoring of column reads, the CI times and budget, the reduction of the extraction, the model's read bench, the standby figures and the column cut, the oxide measure, the m= check of every deck that CI runs and the column's deck writers | printed |
+| `make test` | the project's own tests: trim window and margin, the scoring of column reads, a column deck at tt whose withheld strobes must count as errors (it needs the netlists and the PDK), the CI times and budget, the reduction of the extraction, the model's read bench, the standby figures and the column cut, the oxide measure, the m= check of every deck that CI runs and the column's deck writers | printed |
