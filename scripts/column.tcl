@@ -401,8 +401,10 @@ proc load_lines {intervals} {
     return $lines
 }
 
-# One line per read: label, read index, Q at the end of the cycle, RBL and VREF at the strobe, and
-# the lowest and highest VREF while SAE is high. A label of "code" takes each read's code.
+# One line per read: label, read index, Q at the end of the cycle, RBL and VREF at the strobe, the
+# lowest and highest VREF while SAE is high, and the StrongARM's outputs OV and OR at the end of the
+# strobe, which tell whether the latch decided in this read's own strobe. A label of "code" takes
+# each read's code.
 proc read_commands {label reads {offset 0}} {
     set lines {}
     set index 0
@@ -411,16 +413,18 @@ proc read_commands {label reads {offset 0}} {
         set strobe_at [seconds [expr {$offset + $strobe_time * 1e-9}]]
         set strobe_off [seconds [expr {$offset + $strobe_end * 1e-9}]]
         set sample_at [seconds [expr {$offset + $sample_time * 1e-9}]]
-        foreach name {q_end rbl_strobe vref_strobe vref_low vref_high} {
+        foreach name {q_end rbl_strobe vref_strobe vref_low vref_high ov_end or_end} {
             lappend lines "let $name = -99"
         }
         lappend lines "meas tran q_end find v(q) at=$sample_at" \
             "meas tran rbl_strobe find v(rbl) at=$strobe_at" \
             "meas tran vref_strobe find v(vref) at=$strobe_at" \
             "meas tran vref_low min v(vref) from=$strobe_at to=$strobe_off" \
-            "meas tran vref_high max v(vref) from=$strobe_at to=$strobe_off"
+            "meas tran vref_high max v(vref) from=$strobe_at to=$strobe_off" \
+            "meas tran ov_end find v(xsense.ov) at=$strobe_off" \
+            "meas tran or_end find v(xsense.or) at=$strobe_off"
         set name [expr {$label eq "code" ? $code : $label}]
-        lappend lines "echo \"read $name $index \$&q_end \$&rbl_strobe \$&vref_strobe \$&vref_low \$&vref_high\""
+        lappend lines "echo \"read $name $index \$&q_end \$&rbl_strobe \$&vref_strobe \$&vref_low \$&vref_high \$&ov_end \$&or_end\""
         incr index
     }
     lappend lines "let supply = -99"
@@ -440,7 +444,7 @@ proc deck_text {title header netlist temp vdd code body saves control {options {
 
 # largest time step (ns) of the read decks, and what they save
 set tmax 10.0
-set read_saves "v(q) v(rbl) v(vref) v(vdd)"
+set read_saves "v(q) v(rbl) v(vref) v(vdd) v(xsense.ov) v(xsense.or)"
 
 proc transient {stop} {
     global tmax
@@ -646,7 +650,7 @@ proc column_read_deck {} {
     lappend lines ".option klu bypass=1"
     lappend lines ".csparam vdd = {vdd}"
     lappend lines ".tran 1n [apply $ns $stop] 0 [apply $ns $tmax]"
-    lappend lines ".save v(rbl) v(vref) v(q) v(rwl7) v(xc7.q) i(vstring)"
+    lappend lines ".save v(rbl) v(vref) v(q) v(xsense.ov) v(xsense.or) v(rwl7) v(xc7.q) i(vstring)"
     lappend lines ".control" "run" "let half = vdd / 2" "let step = vdd / $string_units" ""
 
     lappend lines "* code step from 31 to 0, settled within half a step"
@@ -682,13 +686,19 @@ proc column_read_deck {} {
     lappend lines "meas tran rbl_zero find v(rbl) at=[apply $ns $strobe]"
     lappend lines "meas tran vref_zero find v(vref) at=[apply $ns $strobe]" ""
 
-    lappend lines "* errors from Q at the end of each read cycle, and the kick on VREF while SAE is high"
+    lappend lines "* errors from the latch's decision at the end of each strobe and Q at the end of the cycle, and"
+    lappend lines "* the kick on VREF while SAE is high"
     lappend lines "let errors = 0" "let kick = 0"
     foreach read $reads {
         lassign $read row data strobe strobe_end sample
-        lappend lines "let q_read = -99"
+        set low [expr {$data ? "ov_read" : "or_read"}]
+        set high [expr {$data ? "or_read" : "ov_read"}]
+        lappend lines "let q_read = -99" "let ov_read = -99" "let or_read = -99"
         lappend lines "meas tran q_read find v(q) at=[apply $ns $sample]"
-        lappend lines "let errors = errors + abs($data - (q_read gt half)) + (q_read lt -1)"
+        lappend lines "meas tran ov_read find v(xsense.ov) at=[apply $ns $strobe_end]"
+        lappend lines "meas tran or_read find v(xsense.or) at=[apply $ns $strobe_end]"
+        lappend lines "let decided = ($low gt -1) & ($low lt half) & ($high gt half)"
+        lappend lines "let errors = errors + abs($data - (q_read gt half)) + (q_read lt -1) + 1 - decided"
         lappend lines "meas tran vref_read find v(vref) at=[apply $ns $strobe]"
         lappend lines "meas tran vref_low min v(vref) from=[apply $ns $strobe] to=[apply $ns $strobe_end]"
         lappend lines "meas tran vref_high max v(vref) from=[apply $ns $strobe] to=[apply $ns $strobe_end]"

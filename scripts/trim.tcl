@@ -62,7 +62,7 @@ if {$mode eq ""} {
                     fail "sweep.log: no read $index at code $code"
                 }
                 lassign [dict get $found $index] q rbl vref
-                if {($q > $trim_vdd / 2) != $data} {
+                if {![read_passes [dict get $found $index] $data $trim_vdd]} {
                     set pass($data) 0
                 }
                 lappend samples [list $data $rbl $vref]

@@ -119,18 +119,30 @@ proc finite {value} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
 }
 
-# Reads of one label: a dict from read index to {q rbl vref low high}. A read with a missing or
-# sentinel value is left out, so that the caller counts it as missing.
+# Reads of one label: a dict from read index to {q rbl vref low high ov or}. A read with a missing
+# or sentinel value is left out, so that the caller counts it as missing.
 proc collect {text label} {
     set found {}
-    foreach {line index q rbl vref low high} [regexp -all -inline -line "^read $label (\\d+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)\$" $text] {
-        set values [list $q $rbl $vref $low $high]
+    foreach {line index q rbl vref low high ov or} [regexp -all -inline -line "^read $label (\\d+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)\$" $text] {
+        set values [list $q $rbl $vref $low $high $ov $or]
         if {[lsearch -not [lmap value $values {expr {[finite $value] && $value != -99}}] 1] >= 0} {
             continue
         }
         dict set found $index $values
     }
     return $found
+}
+
+# A read passes when the StrongARM decided the bit written within the read's own strobe (a 1
+# pulls OV low and a 0 pulls OR low, the other output staying above VDD/2) and Q holds that bit at
+# the end of the cycle. A latch that did not decide leaves Q at the bit of the read before, so Q
+# alone cannot tell.
+proc read_passes {values data vdd} {
+    lassign $values q rbl vref low high ov or
+    set half [expr {$vdd / 2}]
+    set low_side [expr {$data ? $ov : $or}]
+    set high_side [expr {$data ? $or : $ov}]
+    return [expr {$low_side < $half && $high_side > $half && ($q > $half) == $data}]
 }
 
 # errors over the expected reads, and the samples {data rbl vref} of trim_margin; a missing read
@@ -147,7 +159,7 @@ proc score {found reads vdd} {
             continue
         }
         lassign [dict get $found $index] q rbl vref
-        if {($q > $vdd / 2) != $data} {
+        if {![read_passes [dict get $found $index] $data $vdd]} {
             incr errors
         }
         lappend samples [list $data $rbl $vref]
