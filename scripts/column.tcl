@@ -73,8 +73,9 @@ proc pwl_text {points} {
     return "pwl([join $lines "\n+ "])"
 }
 
-# pwl between two levels, high over each {start stop} interval in seconds
-proc pwl {low high intervals} {
+# pwl between two levels, high over each {start stop} interval in seconds, with flat corners
+# at the given times (ns) after each rising edge
+proc pwl {low high intervals {corners {}}} {
     global tedge
     set edge [expr {$tedge * 1e-9}]
     set points [list 0 $low]
@@ -84,6 +85,9 @@ proc pwl {low high intervals} {
             set points [list 0 $high]
         } else {
             lappend points [seconds $start] $low [seconds [expr {$start + $edge}]] $high
+            foreach corner $corners {
+                lappend points [seconds [expr {$start + $edge + $corner * 1e-9}]] $high
+            }
         }
         lappend points [seconds $stop] $high [seconds [expr {$stop + $edge}]] $low
     }
@@ -170,9 +174,7 @@ proc all_rows {} {
 
 # The production trim: all zeros written, every row read at each code after the code has
 # settled, then all ones likewise. Without mismatch the rows of the column are alike, so the bench
-# reads the first and the last row at each code unless sweep_all_rows is set. Both are needed: row
-# 0 is the first read after each write, whose bitline of a 0 is the lowest of the sweep, and at
-# sf, code 29, the reads after the first misread a 0 where the first does not.
+# reads the first and the last row at each code unless sweep_all_rows is set.
 proc sweep_cycles {} {
     global codes code_wait sweep_all_rows rows
     set read_rows [expr {$sweep_all_rows ? [all_rows] : [list 0 [expr {$rows - 1}]]}]
@@ -296,7 +298,7 @@ proc retention_sources {phase write_plan read_plan start stop offset} {
 # Column, read path and bench sources from a dict of intervals. Without codes in the signals the
 # code is the deck's parameter code. The other 15 latches of the macro sit on VREF when loads is set.
 proc column_netlist {signals {loads 1} {reference_supply vdd} {drivers 1}} {
-    global rows rwl_load rbl_load
+    global rows rwl_load rbl_load strobe_corners
     set lines {}
     lappend lines "vdd vdd 0 {vdd}"
     lappend lines "vneg vneg 0 {vneg}"
@@ -307,7 +309,7 @@ proc column_netlist {signals {loads 1} {reference_supply vdd} {drivers 1}} {
 
     lappend lines "* control inputs"
     lappend lines "vpre pre_in 0 [pwl 0 {{vdd}} [dict get $signals precharge_off]]"
-    lappend lines "vsae sae_in 0 [pwl 0 {{vdd}} [dict get $signals strobe]]"
+    lappend lines "vsae sae_in 0 [pwl 0 {{vdd}} [dict get $signals strobe] $strobe_corners]"
     lappend lines "vclamp clamp_in 0 [pwl 0 {{vdd}} [dict get $signals clamp]]"
     lappend lines "vstren stren_in 0 [pwl {{vdd}} 0 [dict get $signals stren_off]]"
     lappend lines "xbpre pre_in 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_2"

@@ -24,6 +24,10 @@ set string_top 3
 set string_units [expr {$string_bottom + $codes - 1 + $string_top}]
 set step_fraction [expr {1.0 / $string_units}]
 
+# flat corners of every strobe after its rising edge (ns): each is a breakpoint, after which ngspice
+# restarts with a short step, so that no sense latch resolves within one long step
+set strobe_corners {0.2 0.4 0.6 0.8 1.0 1.2 1.4 1.6}
+
 # the extraction of the array that the benches simulate
 set extraction build/extracted/puca_array_sim.spice
 set timing_include benches/include/timing.spice

@@ -55,7 +55,7 @@ proc input_points {sequence field bit start period} {
 proc edge_time {start period index} { return [expr {$start + $index * $period}] }
 
 proc bench {file title sequence settings} {
-    global rows columns
+    global rows columns strobe_corners
     # device bypass skips the static cells between edges; at tt the macro reads the same bits with the
     # same Q margin (850 mV) with it as without
     set option [dict merge {
@@ -102,10 +102,8 @@ proc bench {file title sequence settings} {
         if {[lindex $cycle 0] eq "read"} {
             set rise [seconds [edge_time $start $period $index]]
             lappend strobe "{$rise + tsae}" 0 "{$rise + tsae + tedge}" "{vdd}"
-            # flat corners every 0.2 ns while the 16 latches decide: each is a breakpoint, after which
-            # ngspice takes short steps, so that no latch resolves within one long step
-            for {set corner 1} {$corner <= 8} {incr corner} {
-                lappend strobe "{$rise + tsae + tedge + [format %.1fe-9 [expr {$corner * 0.2}]]}" "{vdd}"
+            foreach corner $strobe_corners {
+                lappend strobe "{$rise + tsae + tedge + ${corner}e-9}" "{vdd}"
             }
             lappend strobe "{$rise + tperiod/2}" "{vdd}" "{$rise + tperiod/2 + tedge}" 0
         }
