@@ -404,9 +404,9 @@ proc load_lines {intervals} {
 }
 
 # One line per read: label, read index, Q at the end of the cycle, RBL and VREF at the strobe, the
-# lowest and highest VREF while SAE is high, and the StrongARM's outputs OV and OR at the end of the
-# strobe, which tell whether the latch decided in this read's own strobe. A label of "code" takes
-# each read's code.
+# lowest and highest VREF while SAE is high, the StrongARM's outputs OV and OR at the end of the
+# strobe and Q as the strobe rises, which tell whether the latch decided in this read's own strobe.
+# A label of "code" takes each read's code.
 proc read_commands {label reads {offset 0}} {
     set lines {}
     set index 0
@@ -415,7 +415,7 @@ proc read_commands {label reads {offset 0}} {
         set strobe_at [seconds [expr {$offset + $strobe_time * 1e-9}]]
         set strobe_off [seconds [expr {$offset + $strobe_end * 1e-9}]]
         set sample_at [seconds [expr {$offset + $sample_time * 1e-9}]]
-        foreach name {q_end rbl_strobe vref_strobe vref_low vref_high ov_end or_end} {
+        foreach name {q_end rbl_strobe vref_strobe vref_low vref_high ov_end or_end q_start} {
             lappend lines "let $name = -99"
         }
         lappend lines "meas tran q_end find v(q) at=$sample_at" \
@@ -424,9 +424,10 @@ proc read_commands {label reads {offset 0}} {
             "meas tran vref_low min v(vref) from=$strobe_at to=$strobe_off" \
             "meas tran vref_high max v(vref) from=$strobe_at to=$strobe_off" \
             "meas tran ov_end find v(xsense.ov) at=$strobe_off" \
-            "meas tran or_end find v(xsense.or) at=$strobe_off"
+            "meas tran or_end find v(xsense.or) at=$strobe_off" \
+            "meas tran q_start find v(q) at=$strobe_at"
         set name [expr {$label eq "code" ? $code : $label}]
-        lappend lines "echo \"read $name $index \$&q_end \$&rbl_strobe \$&vref_strobe \$&vref_low \$&vref_high \$&ov_end \$&or_end\""
+        lappend lines "echo \"read $name $index \$&q_end \$&rbl_strobe \$&vref_strobe \$&vref_low \$&vref_high \$&ov_end \$&or_end \$&q_start\""
         incr index
     }
     lappend lines "let supply = -99"
@@ -695,11 +696,14 @@ proc column_read_deck {} {
         lassign $read row data strobe strobe_end sample
         set low [expr {$data ? "ov_read" : "or_read"}]
         set high [expr {$data ? "or_read" : "ov_read"}]
-        lappend lines "let q_read = -99" "let ov_read = -99" "let or_read = -99"
+        lappend lines "let q_read = -99" "let ov_read = -99" "let or_read = -99" "let q_start = -99"
         lappend lines "meas tran q_read find v(q) at=[apply $ns $sample]"
         lappend lines "meas tran ov_read find v(xsense.ov) at=[apply $ns $strobe_end]"
         lappend lines "meas tran or_read find v(xsense.or) at=[apply $ns $strobe_end]"
-        lappend lines "let decided = ($low gt -1) & ($low lt half) & ($high gt half)"
+        lappend lines "meas tran q_start find v(q) at=[apply $ns $strobe]"
+        lappend lines "let moved = (q_start gt -1) & ((q_start gt half) ne $data)"
+        lappend lines "let split = ($low gt -1) & ($low lt half) & ($high gt half)"
+        lappend lines "let decided = moved | split"
         lappend lines "let errors = errors + abs($data - (q_read gt half)) + (q_read lt -1) + 1 - decided"
         lappend lines "meas tran vref_read find v(vref) at=[apply $ns $strobe]"
         lappend lines "meas tran vref_low min v(vref) from=[apply $ns $strobe] to=[apply $ns $strobe_end]"

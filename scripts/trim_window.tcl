@@ -119,12 +119,12 @@ proc finite {value} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
 }
 
-# Reads of one label: a dict from read index to {q rbl vref low high ov or}. A read with a missing
-# or sentinel value is left out, so that the caller counts it as missing.
+# Reads of one label: a dict from read index to {q rbl vref low high ov or start}. A read with a
+# missing or sentinel value is left out, so that the caller counts it as missing.
 proc collect {text label} {
     set found {}
-    foreach {line index q rbl vref low high ov or} [regexp -all -inline -line "^read $label (\\d+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)\$" $text] {
-        set values [list $q $rbl $vref $low $high $ov $or]
+    foreach {line index q rbl vref low high ov or start} [regexp -all -inline -line "^read $label (\\d+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)\$" $text] {
+        set values [list $q $rbl $vref $low $high $ov $or $start]
         if {[lsearch -not [lmap value $values {expr {[finite $value] && $value != -99}}] 1] >= 0} {
             continue
         }
@@ -133,16 +133,19 @@ proc collect {text label} {
     return $found
 }
 
-# A read passes when the StrongARM decided the bit written within the read's own strobe (a 1
-# pulls OV low and a 0 pulls OR low, the other output staying above VDD/2) and Q holds that bit at
-# the end of the cycle. A latch that did not decide leaves Q at the bit of the read before, so Q
-# alone cannot tell.
+# A read passes when Q holds the bit written at the end of the cycle and the latch decided that bit
+# within the read's own strobe: Q moved to it while SAE was high, or, where Q held it already, the
+# StrongARM's output of that bit (OV for a 1, OR for a 0) stands below VDD/2 at the end of the
+# strobe with the other above it. A latch that does not decide leaves Q at the bit of the read
+# before, so Q alone cannot tell.
 proc read_passes {values data vdd} {
-    lassign $values q rbl vref low high ov or
+    lassign $values q rbl vref low high ov or start
     set half [expr {$vdd / 2}]
     set low_side [expr {$data ? $ov : $or}]
     set high_side [expr {$data ? $or : $ov}]
-    return [expr {$low_side < $half && $high_side > $half && ($q > $half) == $data}]
+    set moved [expr {($start > $half) != $data}]
+    set split [expr {$low_side < $half && $high_side > $half}]
+    return [expr {($q > $half) == $data && ($moved || $split)}]
 }
 
 # errors over the expected reads, and the samples {data rbl vref} of trim_margin; a missing read

@@ -1,20 +1,25 @@
 #!/usr/bin/env tclsh
-# The reads that the column decks print are scored against data 1 0 1 0 at 1.7 V. Each case in
-# tests/cases/reads_*.log gives the wanted errors, kick on VREF and number of scored reads.
+# The reads that the column decks print are scored at 1.7 V against data 1 0 1 0, or the data that
+# a case names. Each case in tests/cases/reads_*.log gives the wanted errors, kick on VREF and number
+# of scored reads.
 
 set tests [file dirname [file normalize [info script]]]
 source [file join $tests check.tcl]
 source [file join [file dirname $tests] scripts trim_window.tcl]
 
-set reads {{0 1} {1 0} {2 1} {3 0}}
 foreach path [lsort [glob -directory [file join $tests cases] reads_*.log]] {
     set name [file rootname [file tail $path]]
     set handle [open $path]
     set text [read $handle]
     close $handle
-    if {![regexp -line {^# expect errors (\d+) kick_mv (\S+) samples (\d+)$} $text -> errors kick_mv count]} {
+    if {![regexp -line {^# expect errors (\d+) kick_mv (\S+) samples (\d+)( data [01] [01] [01] [01])?$} $text -> \
+            errors kick_mv count data]} {
         check $name "no expect line"
         continue
+    }
+    set reads {}
+    foreach row {0 1 2 3} bit [expr {$data eq "" ? {1 0 1 0} : [lrange $data 1 end]}] {
+        lappend reads [list $row $bit]
     }
     set found [collect $text end]
     lassign [score $found $reads 1.7] got_errors samples
