@@ -442,3 +442,9 @@ while the array was drawn and the model was built, which are entered here from R
      - moderate
      - Open: a .noise estimate of the latch and the string comes with the cold-read margin work.
      - a project row then
+   * - R56
+     - Column reads were judged by Q alone, so undecided latches passed on the previous bit, and sf zeros
+       were misread within one solver step.
+     - moderate
+     - Reads count only on a decision in their own strobe, strobed with flat corners.
+     - ``trim_window``, ``make test``

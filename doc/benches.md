@@ -45,14 +45,17 @@ The other decks in `benches/` and `benches/include/periphery_circuit.spice` are 
 
 Every column bench reads with the macro's own timing: one access per 100 ns clock, the read wordline open
 while the clock is high, SAE from t_SAE after the rising edge until the clock falls, the 15 other latches
-of the macro on VREF as instances on bitlines that fall in every read of a 1.
+of the macro on VREF as instances on bitlines that fall in every read of a 1. A read counts as correct only
+when Q holds the bit written at the end of the cycle and the latch decided it within the read's own strobe
+(Q moved to it while SAE was high, or the StrongARM's output of that bit is below VDD/2 at the end of the
+strobe with the other above).
 
 | Bench | Source | Circuit and stimulus | Rows | Information |
 |---|---|---|---|---|
 | trim | `scripts/trim.tcl` (command) | the critical column (16 bitcells, the drawn wire loads, read wordlines through puca_wldrv, sense latch, reference, the 15 other latches): the production sweep at 25 C and 1.7 V in one transient (all zeros, then all ones, rows 0 and 15 read 1 us after each code change), row 8 read back in both bounding backgrounds with the trim code at 1.62 and 1.78 V, 0 and 105 C, and retention through 1e4 s of sleep hot and cold; 5 corners | window_codes (trim_window), holes (trim_holes), code_from_nominal (trim_code_nominal), ends_errors (post_trim_ends), trim_margin_codes (trim_margin), retention_errors (retention_long), retention_settle_mv (retention_settled) | passing_codes, first, last, code, vref_kick_mv, retention_drift_mv |
 | column_mismatch | `scripts/trim.tcl mismatch` (command) | the critical column at the nominal code under mismatch, read wordlines driven from the bench, no load latches: all zeros and all ones each written in one cycle and every row read after each, then a 0 under fifteen 1s at rows 8 and 0; tt, 200 samples | errors (post_trim_mismatch) | reads, margin_mv |
 | retention | `scripts/trim.tcl retention_1v2` (command) | the critical column kept with the supplies at 1.2 V for 1e4 s, read at 1.7 V; tt | errors (retention_1v2), settle_mv (retention_1v2_settled) | drift_mv |
-| column_read | `benches/column_read.spice` | the critical column: VREF after a full-range code step and after the wake, the bounding data cases and a checkerboard at the nominal code; 5 corners | code_settle (code_settle), vref_code_error (vref_nominal) | errors, rbl_one, vref_one, rbl_zero, vref_zero, q_fresh, access_time, vref_top, vref_bottom, vref_tau, wake_tau, string_current, vref_kick_mv and the measure lines t_settle, t_tau, i_string, vref_nominal, vref_sleep, t_wake, t_rwl, t_q, q_read, vref_read, vref_low, vref_high |
+| column_read | `benches/column_read.spice` | the critical column: VREF after a full-range code step and after the wake, the bounding data cases and a checkerboard at the nominal code; 5 corners | code_settle (code_settle), vref_code_error (vref_nominal) | errors, rbl_one, vref_one, rbl_zero, vref_zero, q_fresh, access_time, vref_top, vref_bottom, vref_tau, wake_tau, string_current, vref_kick_mv and the measure lines t_settle, t_tau, i_string, vref_nominal, vref_sleep, t_wake, t_rwl, t_q, q_read, ov_read, or_read, q_start, vref_read, vref_low, vref_high |
 
 ## Model and logic
 

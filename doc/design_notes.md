@@ -377,32 +377,40 @@ was 491.0 mV (mean 494.62, sigma 1.41) against 490.9 mV (494.65, 1.42) with a wr
 per sample within -1.10 to +0.50 mV, both with the wordline drivers.
 
 The trim sweeps in the order of production in one transient, with 1 us after each code change, and reads
-rows 0 and 15 at each code. At all five corners that gave the same first, last and trim codes and the same
-holes as a sweep of all 16 rows, with the weakest levels within 1.4 mV (an all-rows sweep takes 710 to 825
-CPU-s a corner against about 140). Row 0 alone was not enough: at sf it moved the last passing code from 28
-to 29, because at code 29 rows 1 to 15 read the 0 as 1 with VREF at 1.480 V while row 0 read it right at
-1.477 V. The end read-backs read row 8 in both bounding backgrounds, which gave the same margins as rows
-0, 7, 8 and 15 within 0.02 codes at tt and fs. Decks run with KLU, device bypass and a largest step of
-10 ns; at tt a 2 ns and a 10 ns step gave the same read bitline, access time and kick, and code_settle
-within 0.2 ns.
+rows 0 and 15 at each code. A sweep of all 16 rows (`TRIM_SWEEP_ROWS=all`, on commit 16eeb66) gave the
+same pass table at all five corners, with the weakest bitlines within 1 mV and the mean VREF over the reads
+of a code within 10 mV (ss, code 17). It reads eight times as many rows and took about an hour of CPU a
+corner, five runs at once. The end read-backs read row 8 in both bounding
+backgrounds, which gave the same margins as rows 0, 7, 8 and 15 within 0.02 codes at tt and fs. Decks run
+with KLU, device bypass and a largest step of 10 ns; at tt a 2 ns and a 10 ns step gave the same read
+bitline, access time and kick, and code_settle within 0.2 ns. The strobe has the flat corners of the
+whole-macro benches, a breakpoint every 0.2 ns for 1.6 ns after its edge (see "Zeros misread at the top
+of the sweep at sf").
+
+A read counts only when the latch decided the bit within its own strobe, because a latch that does not
+decide leaves Q at the bit of the read before. Each read line carries Q at the end of the cycle and as
+the strobe rises, and the StrongARM's outputs at the end of the strobe. The read passes when Q holds the
+bit written and either Q moved to it while SAE was high or, where Q held it already, the output of that
+bit (OV for a 1, OR for a 0) stands below VDD/2 with the other above it. `tests/test_strobe.tcl` runs a
+column deck at tt with two strobes withheld, and both reads must count as errors.
 
 ### The trim on the macro's strobe
-`signoff sim signoff/puca.toml trim --corner C` (schematic), with the weakest levels over the four end
-read-backs, all at 1.62 V and 0 C:
+`signoff sim signoff/puca.toml trim --corner tt,ss,ff,fs,sf` on commit 16eeb66 (schematic), with the
+weakest levels over the four end read-backs, all at 1.62 V and 0 C:
 
 | Corner | First, last | Code | Window | Holes | Ends errors | trim_margin (codes) | Weakest 1 (V) | Weakest 0 (V) | VREF kick (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 9, 31 | 20 | 23 | 0 | 0 | 13.02 | 0.000 | 1.580 | 15.8 |
-| ss | 10, 31 | 20 | 22 | 0 | 0 | 12.96 | 0.019 | 1.577 | 13.1 |
-| ff | 8, 31 | 19 | 24 | 0 | 0 | 14.10 | 0.000 | 1.585 | 18.7 |
-| fs | 10, 31 | 20 | 22 | 0 | 0 | 12.96 | 0.124 | 1.579 | 15.2 |
-| sf | 0, 28 | 14 | 29 | 0 | 0 | 18.02 | 0.000 | 1.585 | 16.1 |
+| tt | 9, 31 | 20 | 23 | 0 | 0 | 13.02 | 0.000 | 1.580 | 15.7 |
+| ss | 10, 31 | 20 | 22 | 0 | 0 | 12.97 | 0.019 | 1.577 | 13.0 |
+| ff | 8, 31 | 19 | 24 | 0 | 0 | 14.10 | 0.000 | 1.585 | 17.4 |
+| fs | 10, 31 | 20 | 22 | 0 | 0 | 12.96 | 0.124 | 1.579 | 14.8 |
+| sf | 8, 31 | 19 | 24 | 0 | 0 | 14.15 | 0.000 | 1.585 | 16.6 |
 
 With the strobe held for 45 ns the latch resolves a 1 down to code 9 at tt (14 with the 1.5 ns strobe) and
-down to code 0 at sf. The last passing code is the top of the string at tt, ss, ff and fs; at sf it is 28,
-set by zeros misread with VREF 244 mV under their bitline. The window is therefore clipped at its top, and
-at sf also at its bottom, so the margin row (trim_margin, now at least 2 codes) and not the edges carries
-the figure. The trim code at tt is 20, and the nominal code of the timing include follows it (it was 22).
+down to code 8 at ff and sf; below that its input pair sits under its floor and the latch does not decide
+within the strobe. The last passing code is the top of the string at every corner, so the window is
+clipped at its top, and the margin row (trim_margin, at least 2 codes) and not the edges carries the
+figure. The trim code at tt is 20, and the nominal code of the timing include follows it (it was 22).
 The fresh 1 at fs, 0 C, 1.62 V leaves N9 in weak inversion: RBL falls to 0.049 V by the strobe
 (column_read.rbl_one), or 0.124 V for a 1 written under fifteen 0s (end read-back), and the note beside
 N9 says so.
@@ -417,6 +425,30 @@ N9 says so.
 - Tcl's `string is double` accepts `nan`, so a garbled read counted as a read. The read parser takes plain
   numbers only, with a test.
 - ngspice takes `//` in a line as the start of a comment, so an include path that contains it is cut short.
+
+### Reads counted without a decision
+The trim at sf gave the window 0 to 28 and code 14, and trim_margin and the end read-backs at sf were
+judged at that code, which is not the code that the trim finds. The column decks judged a read by Q at
+the end of its cycle alone and strobe only in read cycles, so a latch that did not decide kept the Q of
+the read before. At sf the sweep misread the zeros at codes 29 to 31 (next note), Q still held 1 when the
+ones pass began at code 0, and codes 0 to 7, where VREF (0.18 to 0.49 V) lies under the latch's input
+floor, counted as passes although no latch decided. Each read now counts only on a decision in its own
+strobe (see "Column benches on the macro's strobe"), and `tests/test_strobe.tcl` withholds two strobes of a
+column deck and fails unless both reads count as errors. A first version took the decision from the
+StrongARM's outputs alone: the first read of a 1 at ff, code 8 then failed with OV at 0.856 V against a
+limit of 0.85 V, although Q rose from 0 to 1 within that strobe, because the output latch's threshold at
+ff lies above 0.856 V. Q moving to the bit within the strobe therefore also counts.
+
+### Zeros misread at the top of the sweep at sf
+At sf, 25 C, 1.7 V the sweep read zeros as ones at codes 29 to 31 with RBL at 1.723 V against VREF at
+1.478 to 1.569 V: OV fell although DR, under the higher input, fell faster. A scratch deck of those codes,
+written by the trim's own deck writer, misread the same way with a largest step of 10 ns or 1 ns and with
+or without device bypass, and read right with trtol 1, reltol 1e-4, Gear, or flat corners on the strobe.
+The latch regenerated inside one trapezoidal step, as it had in the whole-macro bench (see "Sense
+decisions taken between two time points"). The column decks now strobe with the same flat corners,
+which live once in `scripts/common.tcl`. The sweep at sf then reads every zero right and finds 8 to 31
+and code 19. On the sweep deck at sf, run beside the other variants so that all shared the same load, the
+corners took 661 CPU-s against 593 without them (624 with four corners, 661 with Gear and no corners).
 
 ## Control and drivers
 
@@ -903,9 +935,9 @@ model bench gave 0.566 V with its 6 ns strobe and 0.673 V with a strobe of 1.5 n
 by hand). Over the five corners at 25 C and 1.7 V the model's window starts 2 to 3 codes below the
 transistor trim's (first codes 14, 14, 13, 15 and 13 at tt, ss, ff, fs and sf in the sign-off run of
 f585067, against 11, 12, 11, 12 and 10 in the trim sweep). Both end at code 31 except at sf, where the
-transistor trim ends at 28: there a 0 read as 1 at code 29 with RBL at 1.666 V against VREF at 1.478 V,
-which the model's latch, measured with a 6 ns strobe and RBL held by a source, never does. Neither
-difference at sf was traced further.
+transistor trim of that run ended at 28 on zeros read as ones at code 29. The same misread on the macro's
+strobe came from the solver (see "Zeros misread at the top of the sweep at sf"); the run of f585067 was not
+repeated. The difference at the lower edge was not traced further.
 
 ### A circuit fault that the model sees
 The fault proposed for the model, one finger of the read-stack device left out, was tried on paper
