@@ -448,3 +448,9 @@ while the array was drawn and the model was built, which are entered here from R
      - moderate
      - Reads count only on a decision in their own strobe, strobed with flat corners.
      - ``trim_window``, ``make test``
+   * - R57
+     - The datasheet gave supply_current without saying that it leaves out VNEG and strobes outside read
+       cycles, which a user may add.
+     - minor
+     - One sentence under the electrical table says what the figure covers.
+     - the datasheet

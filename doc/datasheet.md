@@ -295,7 +295,9 @@ in `signoff/pending` with its reason.
 
 The second table is printed by the model bench at each corner: the block figures that it simulates and
 writes into the model's parameters, and the read access of the model against one transistor read of
-the critical column taken by the same definition.
+the critical column taken by the same definition. The supply_current row is the current of VDD and VDDA
+with SAE raised in the read cycles only, and the current of VNEG and of strobes in other cycles is not
+included.
 
 ## Curves
 
